@@ -1,0 +1,47 @@
+Kotan-Quench controller cells: short hit_n pulses while arming
+.include ../build/cells/kq_ctrl.spice
+
+vdd vdd 0 {vdd}
+vbench vbench 0 {vdd}
+
+* one gate per pulse width: 60, 90, 120, 160, 240 and 400 ps
+vrst_source rst_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vgate_source gate_source 0 pulse(0 {vdd} 5n 50p 50p 8n 20n 6)
+vhit_source hit_source 0 pwl(0 0
++ 8n 0 8.03n {vdd} 8.06n {vdd} 8.09n 0
++ 28n 0 28.03n {vdd} 28.09n {vdd} 28.12n 0
++ 48n 0 48.03n {vdd} 48.12n {vdd} 48.15n 0
++ 68n 0 68.03n {vdd} 68.16n {vdd} 68.19n 0
++ 88n 0 88.03n {vdd} 88.24n {vdd} 88.27n 0
++ 108n 0 108.03n {vdd} 108.4n {vdd} 108.43n 0)
+vdone_source done_source 0 pulse(0 {vdd} 15n 50p 50p 2n 20n 6)
+xrst_driver rst rst_source vbench 0 sg13g2_buf_2
+xgate_driver gate gate_source vbench 0 sg13g2_buf_2
+xhit_driver hit_n hit_source vbench 0 sg13g2_buf_2
+xdone_driver done_hold done_source vbench 0 sg13g2_buf_2
+xawake_driver awake vbench vbench 0 sg13g2_buf_2
+xwatch_driver done_watch 0 vbench 0 sg13g2_buf_2
+
+xdut rst gate hit_n awake done_hold done_watch arm assist en start_hold start_watch stop ready vdd 0 kq_ctrl
+
+* next stages: the shifters' lv inverters and the bench loads of stop and ready
+xarm_load arm_n arm vdd 0 sg13g2_inv_1
+xassist_load assist_n assist vdd 0 sg13g2_inv_1
+xen_load en_n en vdd 0 sg13g2_inv_1
+xstop_load stop_q stop_qn stop vbench vbench vbench 0 sg13g2_dfrbp_1
+cstop_load stop 0 20f
+xready_load ready_n ready vbench 0 sg13g2_inv_1
+
+.tran 5p 125n 0 10p
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage cputime
+let hit_n = v(hit_n)
+let stop = v(stop)
+let ready = v(ready)
+let vdd = v(vdd)
+wrdata ctrl_pulse.dat hit_n stop ready vdd
+.endc
+.end

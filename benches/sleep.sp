@@ -1,0 +1,24 @@
+Kotan-Quench sleep current after one gate
+.include ../cells/kq_channel.spice
+.include spad.sp
+.param spad_vbr=20 spad_vex=1.34
+.include stimulus.inc
+
+vrst_source rst_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vgate_source gate_source 0 pwl(0 0 20n 0 20.1n {vdd} 120n {vdd} 120.1n 0)
+vtrigger trigger 0 0
+
+.tran 100p 3u 0 1n
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage cputime
+let vdd = v(vdd)
+let vddh = v(vddh)
+let idd = -i(vdd)
+let iddh = -i(vddh)
+let iref = i(vref_meter)
+wrdata sleep.dat vdd vddh idd iddh iref
+.endc
+.end
