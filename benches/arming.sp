@@ -10,6 +10,7 @@ vtrigger trigger 0 pwl(0 0 10.6n 0 10.65n 1 11.15n 1 11.2n 0 150n 0 150.05n 1 15
 
 .tran 10p 200n 0 20p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -16,6 +16,7 @@ btrigger trigger 0 v = max(((time < 40n) && (v(ready) > {vdd}/2) && (v(ready_lat
 
 .tran 10p 250n 0 20p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

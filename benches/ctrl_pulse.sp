@@ -34,6 +34,7 @@ xready_load ready_n ready vbench 0 sg13g2_inv_1
 
 .tran 5p 125n 0 10p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -11,6 +11,7 @@ vtrigger trigger 0 0
 
 .tran 10p 300n 0 20p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -10,6 +10,7 @@ vtrigger trigger 0 pwl(0 0 5u 0 5.00005u 1 5.0005u 1 5.00055u 0)
 
 .tran 100p 10.5u 0 1n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

@@ -44,8 +44,9 @@ xdown_load2 load2 down_out vbench 0 sg13g2_inv_1
 xdown_load3 load3 down_out vbench 0 vbench 0 sg13g2_a21oi_1
 xdown_wire down_out 0 cparasitic c=3f
 
-.tran 10p 40n 0 20p
+.tran 10p 80n 0 20p
 .control
+set num_threads=1
 save up_in up_out down_in down_out gone_out gone_in xgone.latch_n xgone.latch xup.latch xup.latch_n xdown.latch xdown.latch_n half half_h vup_h#branch vdown_h#branch
 run
 
@@ -53,6 +54,17 @@ let up_in_level = v(up_in) - v(half)
 let up_out_level = v(up_out) - v(half_h)
 let down_in_level = v(down_in) - v(half_h)
 let down_out_level = v(down_out) - v(half)
+
+* a measure that finds nothing leaves -1 behind, which is reported as failed
+let up_in_rise = -1
+let up_out_rise = -1
+let up_in_fall = -1
+let up_out_fall = -1
+let down_in_rise = -1
+let down_out_rise = -1
+let down_in_fall = -1
+let down_out_fall = -1
+let out_novdd = -1
 meas tran up_in_rise when up_in_level=0 rise=1
 meas tran up_out_rise when up_out_level=0 rise=1
 meas tran up_in_fall when up_in_level=0 fall=1
@@ -66,17 +78,43 @@ meas tran down_out_fall when down_out_level=0 fall=1
 meas tran up_high_a avg i(vup_h) from=10n to=11.5n
 meas tran up_low_a avg i(vup_h) from=36n to=39n
 meas tran down_static_a avg i(vdown_h) from=10n to=13.5n
-meas tran out_novdd find v(gone_out) at=39n
 
-let up_rise_ns = (up_out_rise - up_in_rise)*1e9
-let up_fall_ns = (up_out_fall - up_in_fall)*1e9
-let down_rise_ns = (down_out_rise - down_in_rise)*1e9
-let down_fall_ns = (down_out_fall - down_in_fall)*1e9
+* the weak pull-up needs about 20 ns to flip the latch once vdd is gone
+meas tran out_novdd find v(gone_out) at=75n
+
+if (up_in_rise > 0) & (up_out_rise > 0)
+  let up_rise_ns = (up_out_rise - up_in_rise)*1e9
+  print up_rise_ns
+else
+  echo up_rise_ns = failed
+end
+if (up_in_fall > 0) & (up_out_fall > 0)
+  let up_fall_ns = (up_out_fall - up_in_fall)*1e9
+  print up_fall_ns
+else
+  echo up_fall_ns = failed
+end
+if (down_in_rise > 0) & (down_out_rise > 0)
+  let down_rise_ns = (down_out_rise - down_in_rise)*1e9
+  print down_rise_ns
+else
+  echo down_rise_ns = failed
+end
+if (down_in_fall > 0) & (down_out_fall > 0)
+  let down_fall_ns = (down_out_fall - down_in_fall)*1e9
+  print down_fall_ns
+else
+  echo down_fall_ns = failed
+end
 let ls_up_static_ua = -up_high_a*1e6
 let ls_up_low_na = -up_low_a*1e9
-let out_novdd_v = out_novdd
-print up_rise_ns up_fall_ns down_rise_ns down_fall_ns
-print ls_up_static_ua ls_up_low_na out_novdd_v
-wrdata /tmp/t3/sh.txt v(up_in) v(up_out) v(xup.latch) v(xup.latch_n) v(gone_out) v(xgone.latch_n) v(xgone.latch) v(down_in) v(down_out) v(xdown.latch) v(xdown.latch_n)
+print ls_up_static_ua ls_up_low_na
+if out_novdd > -0.5
+  let out_novdd_v = out_novdd
+  print out_novdd_v
+else
+  echo out_novdd_v = failed
+end
+rusage cputime
 .endc
 .end

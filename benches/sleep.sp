@@ -10,6 +10,7 @@ vtrigger trigger 0 0
 
 .tran 100p 3u 0 1n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

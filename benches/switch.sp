@@ -28,6 +28,7 @@ iavalanche 0 anode pwl(0 0 6n 0 6.3n 2m 9n 2m 9.3n 0)
 .tran 5p 14n 0 10p
 
 .control
+set num_threads=1
 save v(anode) v(arm_h) v(assist_h) v(vddh) v(xdut.quench_gate) v(xdut.arm_gate) v(xdut.assist_gate) v(assist_on_h)
 run
 let half = v(vddh)[0] / 2
@@ -74,5 +75,6 @@ if overlap_s > 30e-12
 else
   echo overlap = 0
 end
+rusage cputime
 .endc
 .end

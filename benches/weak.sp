@@ -59,6 +59,7 @@ xwire_hit hit_n 0 cparasitic c=5f
 
 .tran 10p 45n 0 20p
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
