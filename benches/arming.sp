@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage cputime
+rusage totaltime
 let trigger = v(trigger)
 let stop = v(stop)
 let anode = v(anode)

@@ -38,7 +38,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage cputime
+rusage totaltime
 let hit_n = v(hit_n)
 let stop = v(stop)
 let ready = v(ready)

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage cputime
+rusage totaltime
 let stop = v(stop)
 let vdd = v(vdd)
 wrdata empty_gate.dat stop vdd

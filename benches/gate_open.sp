@@ -15,7 +15,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage cputime
+rusage totaltime
 let stop = v(stop)
 let anode = v(anode)
 let ready = v(ready)

@@ -14,7 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-rusage cputime
+rusage totaltime
 let vdd = v(vdd)
 let vddh = v(vddh)
 let idd = -i(vdd)

@@ -38,6 +38,6 @@ else
   echo rsense_ohm = failed
   echo arm_ohm = failed
 end
-rusage cputime
+rusage totaltime
 .endc
 .end

@@ -115,6 +115,6 @@ if out_novdd > -0.5
 else
   echo out_novdd_v = failed
 end
-rusage cputime
+rusage totaltime
 .endc
 .end

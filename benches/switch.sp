@@ -75,6 +75,6 @@ if overlap_s > 30e-12
 else
   echo overlap = 0
 end
-rusage cputime
+rusage totaltime
 .endc
 .end

@@ -46,8 +46,8 @@ xdown_awake awake_h awake_hb awake vdd vddh 0 kq_ls_down
 xhit_load1 hit_load1 awake hit_n ready_stand_in vbench 0 sg13g2_a21oi_1
 xhit_load2 hit_load2 hit_n vbench 0 sg13g2_inv_1
 vready_stand_in ready_stand_in 0 0
-xhold_load1 ihold1 ihold1 0 0 sg13_lv_nmos w=1u l=1u
-xhold_load2 ihold2 ihold2 0 0 sg13_lv_nmos w=1u l=1u
+xhold_load1 ihold1 ihold1 vdd vdd sg13_lv_pmos w=1u l=2u
+xhold_load2 ihold2 ihold2 vdd vdd sg13_lv_pmos w=1u l=2u
 
 * wire loads as in the channel
 xwire_anode anode 0 cparasitic c=30f
@@ -63,14 +63,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
+let anode_settled = -1
 meas tran anode_settled find v(anode) at=40n
+if anode_settled < 0.05
+  echo weak_excess_v = failed
+  quit 1
+end
+
+* the avalanche is resistive, so the excess bias scales the anode level
 let vex_weak = 1.34 * 0.45 / anode_settled
 echo "weak_excess_v = $&vex_weak"
 alterparam spad_vex = $&vex_weak
 alterparam vth_level = 0.25
 reset
 run
-rusage cputime
+rusage totaltime
 let trigger = v(trigger)
 let hit_n = v(hit_n)
 let anode = v(anode)

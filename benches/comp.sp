@@ -1,0 +1,153 @@
+kq_comp: sleep, clamp, release, anode ramps and offset
+.include ../build/cells/kq_comp.spice
+
+* supplies, the comparator on its own so that its current is measured alone
+vdut vddh_dut 0 {vddh}
+vbias vddh_bias 0 {vddh}
+vbench vbench 0 {vdd}
+
+* enable, awake and assist from hv inverters
+ven_b en_b 0 pwl(0 {vddh} 5n {vddh} 5.1n 0)
+vawake_b awake_b 0 pwl(0 {vddh} 7n {vddh} 7.1n 0)
+vassist_b assist_b 0 pwl(0 {vddh} 5.5n {vddh} 5.6n 0 7.5n 0 7.6n {vddh})
+xen_p en_h en_b vddh_bias vddh_bias sg13_hv_pmos w=2u l=0.4u ng=1
+xen_n en_h en_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xawake_p awake_h awake_b vddh_bias vddh_bias sg13_hv_pmos w=2u l=0.4u ng=1
+xawake_n awake_h awake_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xassist_p assist_on_h assist_b vddh_bias vddh_bias sg13_hv_pmos w=2u l=0.4u ng=1
+xassist_n assist_on_h assist_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+
+* tail stand-in: 40 uA mirror, switched by en
+itail_ref tail_gate 0 40u
+xtail_diode tail_gate tail_gate vddh_bias vddh_bias sg13_hv_pmos w=8u l=2u ng=2
+xtail_mirror tail_drain tail_gate vddh_bias vddh_bias sg13_hv_pmos w=8u l=2u ng=2
+xtail_switch tail_switched en_b tail_drain vddh_bias sg13_hv_pmos w=4u l=0.4u ng=1
+vtail tail_switched tail 0
+xwire_tail tail 0 cparasitic c=5f
+
+* pload stand-in: 20 uA diode, pulled to vddh while en is low
+iload_ref pload_ref 0 20u
+xload_diode pload_ref pload_ref vddh_bias vddh_bias sg13_hv_pmos w=4u l=1u ng=1
+xload_pass pload_ref en_h pload 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xload_off pload en_h vddh_bias vddh_bias sg13_hv_pmos w=1u l=0.4u ng=1
+
+* threshold
+vvth vth 0 0.25
+rvth vth inn 1k
+xwire_inn inn 0 cparasitic c=15f
+
+* anode: sleep at vddh, assist pull-down, avalanche ramp up and down, then a slow sweep
+vanode anode 0 pwl(0 {vddh} 6n {vddh} 6.5n 0 12n 0 12.5n 0.7 16n 0.7 16.5n 0
++ 20n 0 20.5n 0.2 22n 0.2 122n 0.3 222n 0.2)
+ranode anode inp 100
+
+xdut inp inn tail pload awake_h assist_on_h hit_h hit_hb vddh_dut 0 kq_comp
+
+* kq_ls_down inputs and wire
+xload_hit vbench hit_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xload_hitb vbench hit_hb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xwire_hit hit_h 0 cparasitic c=5f
+xwire_hitb hit_hb 0 cparasitic c=5f
+
+.tran 5p 225n 0 20p
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(tail) v(hit_h) v(hit_hb) v(assist_on_h) v(vddh_dut) i(vdut) i(vtail)
++ v(xdut.mirror) v(xdut.preamp_out) v(xdut.gain_out)
+run
+let half = v(vddh_dut)[0] / 2
+let difference = v(inp) - v(inn)
+
+let rise_s = -1
+meas tran rise_s trig difference val=0 rise=1 td=11n targ v(hit_h) val=$&half rise=1 td=11n
+if rise_s > 0
+  let rise_delay_ns = rise_s * 1e9
+  print rise_delay_ns
+else
+  echo rise_delay_ns = failed
+end
+
+let fall_s = -1
+meas tran fall_s trig difference val=0 fall=1 td=15n targ v(hit_h) val=$&half fall=1 td=15n
+if fall_s > 0
+  let fall_delay_ns = fall_s * 1e9
+  print fall_delay_ns
+else
+  echo fall_delay_ns = failed
+end
+
+* clamp release with the anode below vth
+let release_s = -1
+meas tran release_s trig v(assist_on_h) val=$&half fall=1 targ v(hit_h) val=$&half fall=1
+if release_s > 0
+  let release_ns = release_s * 1e9
+  print release_ns
+else
+  echo release_ns = failed
+end
+
+* hit_h must hold high from sleep through wake-up until the assist ends
+let clamp_end = -1
+meas tran clamp_end when v(assist_on_h)=$&half fall=1
+let clamp_ok = 0
+if clamp_end > 0
+  meas tran hit_low min v(hit_h) from=1n to=$&clamp_end
+  meas tran hitb_high max v(hit_hb) from=1n to=$&clamp_end
+  if (hit_low > 0.9 * v(vddh_dut)[0]) & (hitb_high < 0.1 * v(vddh_dut)[0])
+    let clamp_ok = 1
+  end
+end
+print clamp_ok
+
+* currents, vddh pin of the comparator and the tail
+meas tran sleep_a avg i(vdut) from=1n to=4.5n
+let sleep_na = -sleep_a * 1e9
+print sleep_na
+meas tran below_a avg i(vdut) from=11n to=12n
+meas tran above_a avg i(vdut) from=14n to=16n
+meas tran tail_below_a avg i(vtail) from=11n to=12n
+meas tran tail_above_a avg i(vtail) from=14n to=16n
+let stage2_current_below_ua = -below_a * 1e6
+let stage2_current_above_ua = -above_a * 1e6
+let supply_below_ua = (tail_below_a - below_a) * 1e6
+let supply_above_ua = (tail_above_a - above_a) * 1e6
+print stage2_current_below_ua stage2_current_above_ua supply_below_ua supply_above_ua
+
+* slow sweep at 1 mV/ns, up and down trips averaged to cancel the delay
+let trip_up = -1
+let trip_down = -1
+meas tran trip_up find difference when v(hit_h)=$&half rise=1 td=22n
+meas tran trip_down find difference when v(hit_h)=$&half fall=1 td=122n
+if (trip_up > -1) & (trip_down > -1)
+  let offset_mv = (trip_up + trip_down) / 2 * 1000
+  let hysteresis_mv = (trip_up - trip_down) * 1000
+  print offset_mv hysteresis_mv
+else
+  echo offset_mv = failed
+end
+
+* largest terminal difference seen by the input pair
+let stress_max_v = vecmax(abs(v(inp) - v(tail)))
+let pair_other = vecmax(abs(v(inn) - v(tail)))
+if pair_other > stress_max_v
+  let stress_max_v = pair_other
+end
+let pair_other = vecmax(abs(v(inp) - v(xdut.mirror)))
+if pair_other > stress_max_v
+  let stress_max_v = pair_other
+end
+let pair_other = vecmax(abs(v(tail) - v(xdut.mirror)))
+if pair_other > stress_max_v
+  let stress_max_v = pair_other
+end
+let pair_other = vecmax(abs(v(tail) - v(xdut.preamp_out)))
+if pair_other > stress_max_v
+  let stress_max_v = pair_other
+end
+let tail_max_v = vecmax(v(tail))
+print stress_max_v tail_max_v
+
+rusage cputime
+.endc
+.end
