@@ -16,8 +16,9 @@ xspad anode cathode trigger kq_spad vbr={spad_vbr}
 cbump anode 0 0.5p
 
 * the quench pmos holds the anode at vddh after reset, and the operating point
-* finds no solution from a grounded anode
-.nodeset v(anode)={vddh}
+* finds no solution from a grounded anode, so it is held there during the
+* operating point
+.ic v(anode)={vddh}
 
 * reset pulse and gate, through stdcell drivers on the bench supply
 xrst_driver rst rst_source vbench 0 sg13g2_buf_2

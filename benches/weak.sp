@@ -22,7 +22,7 @@ iref ibias 0 10u
 vcathode cathode 0 {spad_vbr + spad_vex}
 xspad anode cathode trigger kq_spad vbr={spad_vbr}
 cbump anode 0 0.5p
-.nodeset v(anode)={vddh}
+.ic v(anode)={vddh}
 vtrigger trigger 0 pwl(0 0 20n 0 20.05n 1 20.55n 1 20.6n 0)
 
 * controller outputs, driven by cells of the kind the controller ends in
