@@ -1,0 +1,109 @@
+# Kotan-Quench
+
+Kotan-Quench is the gated active quenching channel of one pixel of an infrared
+time-of-flight readout on IHP SG13G2. It arms an externally biased InGaAs SPAD when the
+range gate opens, flags an avalanche to the pixel's time counter on `stop`, quenches the
+diode, holds it off for about 30 ns, re-arms within the same gate, and sleeps between
+gates.
+
+The anode is held at vddh while the gate is low, so the diode sits below breakdown. When
+the gate rises, the arm NMOS and a short reset assist pull the anode to ground through
+the rppd sense resistor. A PMOS-input comparator, whose tail is powered only while the
+gate is open, compares the anode with an external 0.25 V threshold. Its report sets
+`ready` once the anode is below threshold, and the next rise of the anode raises `stop`.
+The asynchronous controller then opens the arm NMOS, the quench PMOS lifts the anode
+back to vddh, and a current-starved hold-off timer decides when the channel re-arms.
+
+```
+            vddh                                 ibias   vth
+             |                                     |      |
+        +----------+   arm_h, assist_h        +--------+  |
+ anode -+ kq_switch|<----------------------+  | kq_bias|  |
+   |    +----+-----+   assist_on_h -----+  |  +--------+  |
+   |         | sense_low                |  |  tail, pload, awake_h
+   |    +----+-----+                    v  |      v       v
+   +----+ kq_rsense|              +---------------------------+  hit_h, hit_hb
+   |    +----------+              |          kq_comp          |---------+
+   +----------------------------->| inp                   inn |         |
+                                  +---------------------------+         v
+                                                                   kq_ls_down x2
+                 kq_ls_up x3  <------- arm, assist, en -------+        | hit_n, awake
+                                                              |        v
+   gate, rst ---------------------------------------------> kq_ctrl (sg13g2_stdcell)
+                                                              |   ^  ---> stop, ready
+                                         start_hold, start_watch   | done_hold, done_watch
+                                                              v   |
+                                                        kq_holdoff x2 (ihold1, ihold2)
+```
+
+## Results at the typical corner
+
+Every figure below comes from the schematic netlists with estimated wire loads (no block
+is drawn yet), simulated by `signoff sim signoff/kotan_quench.toml BENCH --corner tt`
+(tt, 1.2 V, 3.3 V, 27 C) on 2026-12-23. The whole sign-off over all corners is run by
+`make test`, and its figures are in `build/signoff/kotan_quench/report.json`.
+
+| Figure | Bench | Limit | tt |
+|---|---|---|---|
+| Detect delay, first and second avalanche | channel | at most 3 ns (stretch 1.5 ns) | 1.52 ns, 1.55 ns |
+| Quench time | channel | at most 7 ns | 3.60 ns |
+| Reset time | channel | at most 6 ns | 3.49 ns |
+| Function (arm, two detections, hold-off, re-arm, sleep) | channel | 1 | 1 |
+| Hold-off, Stop high | channel | | 36.0 ns |
+| Weak avalanche detected, 0.45 V anode peak | weak | 1 | 1, detect delay 1.52 ns |
+| Weak avalanche on 20 mismatch samples | weak | 1 each | 20 of 20 |
+| False Stops as 10, 20 and 100 ns gates open | gate_open | 0 | 0 |
+| Ready while the anode is above threshold | gate_open | 0 | 0 |
+| False Stops in an empty 10 us gate | empty_gate | 0 | 0 |
+| Average power, 1 kHz frames, 10 us gates | power | at most 15 uW | 2.47 uW |
+| Sleep current, both supplies | sleep | at most 1 uA (at ff_hot) | 0.0028 uA |
+
+The detect delay misses the 1.5 ns stretch goal by about 20 ps. The limits at the other
+corners, and the rows that are not met or not built yet, are listed in
+`signoff/pending`.
+
+## Set-up
+
+Two commands, from the repository's root, on the chip machine image (ngspice 45, xschem,
+Yosys with `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`, default `/opt/pdk`):
+
+```
+make sim BENCH=channel CORNER=tt     # builds the netlists and prints the channel's figures at tt
+.ci/run                              # installs the Python packages and runs make test
+```
+
+`make test` builds every netlist from source, runs the unit tests of the measurement
+script, and runs `signoff run` on each configuration in `signoff/`.
+
+The project needs `signoff`, the sign-off command installed on the chip machine. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
+`signoff/pending` the verdict is SIGNOFF OPEN.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| `cells/` | one xschem schematic per leaf block, and the hand-written top level `kq_channel.spice` |
+| `rtl/kq_ctrl.sv` | the asynchronous controller, synthesised onto sg13g2_stdcell by `make ctrl` |
+| `scripts/` | the Yosys script and the converter of its netlist to SPICE |
+| `benches/` | ngspice decks, the bench SPAD model and `figures.py`, which measures the written waveforms |
+| `tests/` | unit tests of `figures.py`, with their waveform cases in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | the design review, design notes and CPU times |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| anode | inout | 0 to vddh | SPAD anode through its bump |
+| gate | input | vdd | range gate, high while detecting |
+| rst | input | vdd | asynchronous reset of the controller and both timers |
+| stop | output | vdd | rises at a detection, falls at the end of its hold-off |
+| ready | output | vdd | armed, anode below threshold and Stop enabled |
+| vth | input | analog | detection threshold, 0.25 V through 1 kOhm |
+| ibias | input | analog | bench reference, 10 uA sunk from the pin at all times |
+| vddh, vdd, vss | supply | | 3.3 V, 1.2 V and ground |
+
+The SPAD's cathode bias may be applied only while vddh is within its range, and must be
+removed before vddh, because with vddh at 0 V the diode stays above breakdown with no
+quench.
