@@ -42,7 +42,8 @@ signoff: netlists
 
 test: netlists
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build

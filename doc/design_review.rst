@@ -40,7 +40,7 @@ First review
      - The sense path peaks at ss_hot (rppd 331 Ohm, arm NMOS 92 Ohm), not ss_cold.
      - likely breaks reset_time
      - Arm NMOS sized at ss_hot for under 60 Ohm.
-     - ``sense`` prints sense_ohm and arm_ohm at every corner
+     - ``sense`` prints path_ohm and arm_ohm at every corner (schematic, ``signoff run``: arm NMOS 48.5 Ohm, path 376 Ohm at ss_hot)
    * - 4
      - Stop had no reset, so from an unknown start Stop and en stayed unknown.
      - breaks logic_reset

@@ -33,3 +33,30 @@ The shifter bench read the kq_ls_up output 17 ns after vdd collapsed and found 3
 The weak pull-up of the latch needs about 20 ns at tt to flip it, which is long enough
 for a supply that is being removed, so the measure was moved to 53 ns after the
 collapse and now reads 0 V at tt, ss_cold and ff_hot.
+
+No operating point with the SPAD model
+--------------------------------------
+
+The first channel run stopped with "timestep too small" before the transient began, and
+the same deck without the bench SPAD converged. From a grounded anode the SPAD's latch
+and the controller's loops gave Newton no consistent start. The benches now hold the
+anode at vddh during the operating point (``.ic``), which is where the quench PMOS holds
+it after reset, and the transient starts from that state.
+
+Operating point at the slow corners
+-----------------------------------
+
+With the anode held, gate_open, empty_gate and arming still failed their operating point
+at ss_cold, and the channel at ss_hot. Shunts of 1 TOhm on every node (``rshunt``) let
+them converge. They add at most a few pA a node, far below the leakage that the sleep
+row measures.
+
+Tail current source collapsed in hold-off
+-----------------------------------------
+
+While the anode sits at vddh the preamp's anode-side PMOS is off, so the tail current
+has no path and the tail node rises to vddh. In the first kq_bias the mirror then left
+saturation, its gate-drain charge lifted the mirror gate by about 0.1 V for some 20 ns,
+and the hold-off currents derived from it fell, so the first hold-off lasted 49 ns. The
+kq_bias that replaced it holds its mirror and cascode gates with cap_cmim to vddh, and the
+channel's first hold-off is now 36 ns at tt.

@@ -36,31 +36,49 @@ back to vddh, and a current-starved hold-off timer decides when the channel re-a
                                                         kq_holdoff x2 (ihold1, ihold2)
 ```
 
-## Results at the typical corner
+## Results
 
 Every figure below comes from the schematic netlists with estimated wire loads (no block
-is drawn yet), simulated by `signoff sim signoff/kotan_quench.toml BENCH --corner tt`
-(tt, 1.2 V, 3.3 V, 27 C) on 2026-12-23. The whole sign-off over all corners is run by
-`make test`, and its figures are in `build/signoff/kotan_quench/report.json`.
+is drawn yet), in the run `signoff run signoff/kotan_quench.toml` of 2026-12-23 that
+ended SIGNOFF OPEN. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
+-20 C), ss_hot (1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C). Where a bench
+fires two avalanches, the worse one is given.
 
-| Figure | Bench | Limit | tt |
-|---|---|---|---|
-| Detect delay, first and second avalanche | channel | at most 3 ns (stretch 1.5 ns) | 1.52 ns, 1.55 ns |
-| Quench time | channel | at most 7 ns | 3.60 ns |
-| Reset time | channel | at most 6 ns | 3.49 ns |
-| Function (arm, two detections, hold-off, re-arm, sleep) | channel | 1 | 1 |
-| Hold-off, Stop high | channel | | 36.0 ns |
-| Weak avalanche detected, 0.45 V anode peak | weak | 1 | 1, detect delay 1.52 ns |
-| Weak avalanche on 20 mismatch samples | weak | 1 each | 20 of 20 |
-| False Stops as 10, 20 and 100 ns gates open | gate_open | 0 | 0 |
-| Ready while the anode is above threshold | gate_open | 0 | 0 |
-| False Stops in an empty 10 us gate | empty_gate | 0 | 0 |
-| Average power, 1 kHz frames, 10 us gates | power | at most 15 uW | 2.47 uW |
-| Sleep current, both supplies | sleep | at most 1 uA (at ff_hot) | 0.0028 uA |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.55 ns | 1.76 ns | 1.97 ns | 1.48 ns |
+| Quench time | at most 7 ns | 3.60 ns | 4.51 ns | 5.07 ns | 3.23 ns |
+| Reset time | at most 6 ns | 3.49 ns | 5.11 ns | 5.62 ns | 2.83 ns |
+| Function (arm, two detections, hold-off, re-arm, sleep) | 1 | 1 | 1 | 1 | 1 |
+| Weak avalanche detected, 0.45 V anode peak | 1 | 1 | 1 | 1 | 1 |
+| Weak avalanche, 20 mismatch samples | 1 each | 20 of 20 | | | |
+| False Stops as 10, 20 and 100 ns gates open | 0 | 0 | 0 | 0 | 0 |
+| Ready while the anode is above threshold | 0 | 0 | 0 | 0 | 0 |
+| False Stops in an empty 10 us gate | 0 | 0 | 0 | 0 | 0 |
+| Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.47 uW | | | |
+| Sleep current, both supplies | at most 1 uA | | | | 0.123 uA |
 
-The detect delay misses the 1.5 ns stretch goal by about 20 ps. The limits at the other
-corners, and the rows that are not met or not built yet, are listed in
-`signoff/pending`.
+The detect delay at tt misses the 1.5 ns stretch goal by 49 ps. The rows that are not
+built yet are listed in `signoff/pending`. The channel bench at tt is plotted in
+`doc/channel_tt.png`, which `scripts/plot_channel.py` writes from the waveforms of
+`make sim BENCH=channel CORNER=tt`.
+
+## Blocks
+
+| Cell | Contents | Ports |
+|---|---|---|
+| kq_switch | hv quench PMOS, arm NMOS, reset assist NMOS fired by a local vddh one-shot of about 1 ns, break-before-make drivers | anode sense_low arm_h assist_h assist_on_h vddh vss |
+| kq_rsense | rppd of 300 Ohm, 5 um wide | anode sense_low vss |
+| kq_comp | hv PMOS-input 5T preamp, inverter gain stage with a 20 uA PMOS load, restoring inverters, clamp to "above" until awake_h is high and assist_on_h is low | inp inn tail pload awake_h assist_on_h hit_h hit_hb vddh vss |
+| kq_bias | cascode PMOS mirror from ibias, switched 40 uA tail, stage-2 load bias, two 2 uA hold-off sinks, awake_h from a tail replica | ibias en_h tail pload ihold1 ihold2 awake_h awake_hb vddh vss |
+| kq_holdoff | current-starved ramp on cap_cmim, about 30 ns, reset while start is low | start ihold done vdd vss |
+| kq_ls_up | 1.2 V to vddh shifter, output low when its input is low or vdd is gone | in out vdd vddh vss |
+| kq_ls_down | vddh to 1.2 V shifter, hv NMOS pull-downs into a cross-coupled vdd pair | in inb out vdd vddh vss |
+| kq_ctrl | `rtl/kq_ctrl.sv` synthesised onto sg13g2_stdcell | rst gate hit_n awake done_hold done_watch arm assist en start_hold start_watch stop ready vdd vss |
+
+`assist_on_h` reports that the assist NMOS is on, so the comparator can't report "below"
+while the assist holds an avalanche down. The controller enters hold-off on the level of
+ready with hit_n low, so a hit_n pulse shorter than its own loop delay still ends in Stop.
 
 ## Set-up
 
