@@ -17,6 +17,7 @@ ANODE_LOW = 0.1
 QUENCH_MARGIN = 0.2
 FALSE_READY_OVERDRIVE = 0.05
 SETTLE_AFTER_STOP = 20e-9
+DETECT_LIMIT = 3e-9
 FRAME = 1e-3
 
 
@@ -227,15 +228,18 @@ def ctrl_pulse(waves):
 
 
 def arming(waves):
-    """An avalanche while the anode still falls gives no Stop, and the one after recovery does."""
+    """An avalanche while the anode still falls gives either no Stop or one within the
+    detect limit, and the next avalanche is detected."""
     time, trigger, stop, vdd = need(waves, "time", "trigger", "stop", "vdd")
     vdd = float(np.median(vdd))
     starts = onsets(time, trigger)
     if len(starts) != 2:
         raise WaveError(f"the arming bench needs two avalanches, not {len(starts)}")
     rises = crossings(time, stop, vdd / 2, "rise")
-    show("stops_while_arming", int(np.count_nonzero((rises >= starts[0]) & (rises < starts[1]))))
-    show("recovery_detect_delay_ns", detect_delays(time, trigger, stop, vdd)[1], 1e9)
+    between = rises[(rises >= starts[0]) & (rises < starts[1])]
+    show("stops_while_arming", len(between))
+    show("late_stops", int(np.count_nonzero(between > starts[0] + DETECT_LIMIT)))
+    show("arming_detect_delay_ns", detect_delays(time, trigger, stop, vdd)[1], 1e9)
 
 
 def supply_power(waves):

@@ -210,22 +210,22 @@ C {lab_pin.sym} 770 840 0 0 {name=l147 lab=vss}
 C {lab_pin.sym} 770 810 0 0 {name=l148 lab=vss}
 T {one small clamp gate} 790 740 0 0 0.2 0.2 {}
 T {pulse width delay} 200 970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MPdelay_stage1 l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 1040 0 0 {name=MPdelay_stage1 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1040 0 0 {name=l149 lab=assist_b}
 C {lab_pin.sym} 220 1070 0 0 {name=l150 lab=delay1}
 C {lab_pin.sym} 220 1010 0 0 {name=l151 lab=vddh}
 C {lab_pin.sym} 220 1040 0 0 {name=l152 lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 1160 0 0 {name=MNdelay_stage1 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 1160 0 0 {name=MNdelay_stage1 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1160 0 0 {name=l153 lab=assist_b}
 C {lab_pin.sym} 220 1130 0 0 {name=l154 lab=delay1}
 C {lab_pin.sym} 220 1190 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 220 1160 0 0 {name=l156 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 350 1040 0 0 {name=MPdelay_stage2 l=1u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 350 1040 0 0 {name=MPdelay_stage2 l=0.6u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 330 1040 0 0 {name=l157 lab=delay1}
 C {lab_pin.sym} 370 1070 0 0 {name=l158 lab=delay2}
 C {lab_pin.sym} 370 1010 0 0 {name=l159 lab=vddh}
 C {lab_pin.sym} 370 1040 0 0 {name=l160 lab=vddh}
-C {sg13g2_pr/sg13_hv_nmos.sym} 350 1160 0 0 {name=MNdelay_stage2 l=1u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 350 1160 0 0 {name=MNdelay_stage2 l=0.6u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 330 1160 0 0 {name=l161 lab=delay1}
 C {lab_pin.sym} 370 1130 0 0 {name=l162 lab=delay2}
 C {lab_pin.sym} 370 1190 0 0 {name=l163 lab=vss}

@@ -118,10 +118,24 @@ def test_arming_counts_stops_between_the_avalanches():
     code, values = run("arming", CASES / "channel_known.dat")
     assert code == 0
     assert number(values, "stops_while_arming") == 1
-    assert number(values, "recovery_detect_delay_ns") == pytest.approx(2.045, abs=1e-3)
-    late = np.where(waves["time"] > 80e-9, 0.0, waves["stop"])
-    assert figures.detect_delays(waves["time"], waves["trigger"], late, 1.2)[1] is None
+    assert number(values, "late_stops") == 0
+    assert number(values, "arming_detect_delay_ns") == pytest.approx(2.045, abs=1e-3)
 
+
+def test_arming_counts_a_stop_after_the_detect_limit_as_late(capsys):
+    time = np.arange(0, 100e-9, 10e-12)
+    trigger = np.interp(time, [10e-9, 10.05e-9, 10.55e-9, 10.6e-9, 60e-9, 60.05e-9, 60.55e-9, 60.6e-9],
+                        [0, 1, 1, 0, 0, 1, 1, 0], left=0, right=0)
+    second = np.interp(time, [62e-9, 62.1e-9, 90e-9, 90.1e-9], [0, 1.2, 1.2, 0], left=0, right=0)
+    found = {}
+    for name, delay in (("late", 3.5e-9), ("early", 2.5e-9)):
+        first = np.interp(time, [10e-9 + delay, 10.1e-9 + delay, 40e-9, 40.1e-9], [0, 1.2, 1.2, 0], left=0, right=0)
+        figures.arming({"time": time, "trigger": trigger, "stop": np.maximum(first, second), "vdd": np.full(len(time), 1.2)})
+        values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        found[name] = (values["late_stops"], values["stops_while_arming"], float(values["arming_detect_delay_ns"]))
+    assert found["late"][:2] == ("1", "1")
+    assert found["early"][:2] == ("0", "1")
+    assert found["late"][2] == pytest.approx(2.025, abs=1e-3)
 
 def test_weak_known_answer_and_a_miss():
     code, values = run("weak", CASES / "weak_known.dat")
