@@ -102,11 +102,13 @@ Second review
        anode only to about 0.2 V, the comparator reported "below", ready was set, and the
        Stop came 3.4 to 5.4 ns after the onset.
      - breaks detect_delay
-     - The assist gate is a local vddh one-shot of about 1 ns inside kq_switch, and its
-       copy assist_on_h keeps the comparator clamped, so "below" can only be reported with
-       the assist off.
+     - The assist gate is a local vddh one-shot inside kq_switch (0.51 ns at tt, 0.73 ns at
+       ss_hot), and its copy assist_on_h keeps the comparator clamped, so "below" can only
+       be reported with the assist off.
      - ``channel`` fires its first avalanche exactly as ready rises; ``arming`` fires one
-       while the anode still falls and prints stops_while_arming
+       as the falling anode passes 1.0 V and prints late_stops, the Stops later than 3 ns
+       after its onset (schematic, ``signoff run``: none at any corner, worst Stop 2.55 ns
+       after the onset at ss_hot)
    * - 2
      - Hold-off was entered on a falling edge of hit_n while ready. A hit_n pulse shorter
        than the controller delay set ready after hit_n had fallen again, and the channel
@@ -114,4 +116,4 @@ Second review
      - breaks function
      - Hold-off is entered on the level ready and not hit_n.
      - ``ctrl_pulse`` drives the synthesised cells with hit_n pulses of 60 to 400 ps and
-       prints locked_ns
+       prints locked_ns (schematic, ``signoff run``: at most 0.60 ns, at ss_cold)

@@ -47,9 +47,33 @@ Operating point at the slow corners
 -----------------------------------
 
 With the anode held, gate_open, empty_gate and arming still failed their operating point
-at ss_cold, and the channel at ss_hot. Shunts of 1 TOhm on every node (``rshunt``) let
-them converge. They add at most a few pA a node, far below the leakage that the sleep
-row measures.
+at ss_cold, and the channel at ss_hot. Small edits anywhere in the circuit moved the
+failure to another deck and corner, so the remedy was tried on all five decks that had
+failed at once. Shunts of 1 TOhm on every node (``rshunt``) together with gmin stepping
+from the first iteration (``noopiter``) solve all of them. The shunts add at most a few
+pA a node, far below the leakage that the sleep row measures.
+
+Arming bench never fired its avalanche
+--------------------------------------
+
+The first arming deck triggered the SPAD 0.5 ns after the gate rose, when the anode was
+still at vddh and the diode below breakdown, so the trigger did nothing at any corner and
+the bench passed without testing its case. A trigger source tied to the anode voltage
+left the operating point without a solution, so the deck now runs a first pass to find
+the moment the falling anode passes 1.0 V and fires the avalanche there in a second
+pass.
+
+Late Stop from an avalanche during arming
+-----------------------------------------
+
+With the avalanche really fired, the comparator was released while the end of the assist
+pulse still held the anode near 0.12 V, reported "below", set ready, and the true "above"
+then raised Stop 3.05 ns after the onset at ss_hot. The assist one-shot was about 1.3 ns
+at ss_hot although the anode was below 0.1 V after 0.35 ns of it. The delay stages of the
+one-shot were shortened from 1 um to 0.6 um, which cut the pulse to 0.51 ns at tt and
+0.73 ns at ss_hot (switch bench). The same Stop now comes 2.55 ns after the onset at
+ss_hot, the reset time there fell from 5.62 ns to 5.15 ns, and at ss_cold the avalanche
+gives no Stop and the watchdog recovers the channel.
 
 Tail current source collapsed in hold-off
 -----------------------------------------

@@ -46,9 +46,9 @@ fires two avalanches, the worse one is given.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.55 ns | 1.76 ns | 1.97 ns | 1.48 ns |
-| Quench time | at most 7 ns | 3.60 ns | 4.51 ns | 5.07 ns | 3.23 ns |
-| Reset time | at most 6 ns | 3.49 ns | 5.11 ns | 5.62 ns | 2.83 ns |
+| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.56 ns | 1.76 ns | 1.97 ns | 1.50 ns |
+| Quench time | at most 7 ns | 3.61 ns | 4.51 ns | 5.08 ns | 3.24 ns |
+| Reset time | at most 6 ns | 3.13 ns | 4.89 ns | 5.15 ns | 2.47 ns |
 | Function (arm, two detections, hold-off, re-arm, sleep) | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche detected, 0.45 V anode peak | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche, 20 mismatch samples | 1 each | 20 of 20 | | | |
@@ -58,7 +58,7 @@ fires two avalanches, the worse one is given.
 | Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.47 uW | | | |
 | Sleep current, both supplies | at most 1 uA | | | | 0.123 uA |
 
-The detect delay at tt misses the 1.5 ns stretch goal by 49 ps. The rows that are not
+The detect delay at tt misses the 1.5 ns stretch goal by 57 ps. The rows that are not
 built yet are listed in `signoff/pending`. The channel bench at tt is plotted in
 `doc/channel_tt.png`, which `scripts/plot_channel.py` writes from the waveforms of
 `make sim BENCH=channel CORNER=tt`.
@@ -67,7 +67,7 @@ built yet are listed in `signoff/pending`. The channel bench at tt is plotted in
 
 | Cell | Contents | Ports |
 |---|---|---|
-| kq_switch | hv quench PMOS, arm NMOS, reset assist NMOS fired by a local vddh one-shot of about 1 ns, break-before-make drivers | anode sense_low arm_h assist_h assist_on_h vddh vss |
+| kq_switch | hv quench PMOS, arm NMOS, reset assist NMOS fired by a local vddh one-shot of about 0.5 ns, break-before-make drivers | anode sense_low arm_h assist_h assist_on_h vddh vss |
 | kq_rsense | rppd of 300 Ohm, 5 um wide | anode sense_low vss |
 | kq_comp | hv PMOS-input 5T preamp, inverter gain stage with a 20 uA PMOS load, restoring inverters, clamp to "above" until awake_h is high and assist_on_h is low | inp inn tail pload awake_h assist_on_h hit_h hit_hb vddh vss |
 | kq_bias | cascode PMOS mirror from ibias, switched 40 uA tail, stage-2 load bias, two 2 uA hold-off sinks, awake_h from a tail replica | ibias en_h tail pload ihold1 ihold2 awake_h awake_hb vddh vss |
