@@ -20,8 +20,8 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 300 ns
      - 54 s
    * - arming
-     - 200 ns
-     - 43 s
+     - 20 ns, then 200 ns
+     - 62 s
    * - empty_gate
      - 10.1 us, TMAX 1 ns
      - 33 s
