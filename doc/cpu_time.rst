@@ -50,7 +50,8 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 30 ns, 14 ns, 80 ns
      - 2.2 s, 2.4 s, 4.4 s
 
-The whole ``signoff run signoff/kotan_quench.toml -j 8`` over the four corners took
-21 minutes of CPU and 2 minutes 46 seconds of wall time on eight cores. The channel's
+The whole ``.ci/run`` on a clean clone with an empty HOME, which builds the netlists,
+runs the unit tests and runs ``signoff run -j 8`` over the four corners, took 22 minutes
+of CPU and 2 minutes 59 seconds of wall time on eight cores on 2026-12-23. The channel's
 10 us benches stay short because the controller and the timers are idle for most of the
 gate, so ngspice takes steps of TMAX there.
