@@ -1,6 +1,10 @@
 Channel design notes
 ====================
 
+Figures in these notes come from the schematic netlists, in runs of the channel, arming,
+switch and shifters benches by ``signoff sim signoff/kotan_quench.toml BENCH --corner
+CORNER`` and of the whole ``signoff run signoff/kotan_quench.toml``, on 2026-12-23.
+
 Stop load wired to the flop's output
 ------------------------------------
 

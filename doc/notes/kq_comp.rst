@@ -1,6 +1,9 @@
 kq_comp design notes
 ====================
 
+Figures in these notes come from the schematic netlists, in runs of the comp bench by
+``signoff sim signoff/kotan_quench.toml BENCH --corner CORNER`` on 2026-12-23.
+
 Slow detect edge with the first sizing
 --------------------------------------
 

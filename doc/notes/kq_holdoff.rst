@@ -1,6 +1,9 @@
 kq_holdoff design notes
 =======================
 
+Figures in these notes come from the schematic netlists, in runs of the holdoff bench by
+``signoff sim signoff/kotan_quench.toml BENCH --corner CORNER`` on 2026-12-23.
+
 Feedback through the charge switch
 ----------------------------------
 
