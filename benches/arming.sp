@@ -1,4 +1,4 @@
-Kotan-Quench avalanche while the anode is still falling, then one after recovery
+Kotan-Quench avalanche while the anode is still falling, then a later one
 .include ../cells/kq_channel.spice
 .include spad.sp
 .param spad_vbr=20 spad_vex=1.34 trigger_at=100n

@@ -120,6 +120,8 @@ def test_arming_counts_stops_between_the_avalanches():
     assert number(values, "stops_while_arming") == 1
     assert number(values, "late_stops") == 0
     assert number(values, "arming_detect_delay_ns") == pytest.approx(2.045, abs=1e-3)
+    late = np.where(waves["time"] > 80e-9, 0.0, waves["stop"])
+    assert figures.detect_delays(waves["time"], waves["trigger"], late, 1.2)[1] is None
 
 
 def test_arming_counts_a_stop_after_the_detect_limit_as_late(capsys):
@@ -136,6 +138,7 @@ def test_arming_counts_a_stop_after_the_detect_limit_as_late(capsys):
     assert found["late"][:2] == ("1", "1")
     assert found["early"][:2] == ("0", "1")
     assert found["late"][2] == pytest.approx(2.025, abs=1e-3)
+
 
 def test_weak_known_answer_and_a_miss():
     code, values = run("weak", CASES / "weak_known.dat")
