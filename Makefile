@@ -1,18 +1,27 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIG := signoff/kotan_quench.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 CORNER ?= tt
 BENCH ?= channel
 
-LEAVES := kq_switch kq_rsense kq_comp kq_bias kq_holdoff kq_ls_up kq_ls_down
-CTRL_PORTS := rst gate hit_n awake done_hold done_watch arm assist en start_hold start_watch stop ready
+LEAVES := kq_switch kq_rsense kq_comp kq_bias kq_holdoff kq_ls_up kq_ls_down kq_stop
+CTRL_PORTS := rst gate hit_n awake late stop done_hold done_watch arm assist en start_hold start_watch stop_set_n ready
 NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/kq_ctrl.spice
+DRAWN := kq_rsense kq_bias kq_comp kq_switch
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlists ctrl sim test signoff clean
-all: netlists
+CTRL_RTL ?= rtl/kq_ctrl.sv
+LOGIC_DIR ?= build/logic
+
+.PHONY: all netlists layouts layout-plots ctrl logic-reset sim test signoff crossings vddh-ramp clean
+all: netlists layouts
+
+layouts: $(LAYOUTS)
 
 netlists: $(NETLISTS)
 ctrl: build/cells/kq_ctrl.spice
@@ -25,6 +34,13 @@ build/cells/%.spice: cells/%.sch
 	grep -q '^\.subckt $* ' $@.tmp
 	mv $@.tmp $@
 
+# magic runs in the cell's own folder, since it writes its subcells' .mag files beside the GDS
+build/layout/%.gds: layout/%.tcl layout/add_extblock.py
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null
+	test -s build/layout/$*/$*.gds
+	$(PYTHON_EXE) layout/add_extblock.py build/layout/$*/$*.gds $@
+
 build/ctrl/kq_ctrl.json: rtl/kq_ctrl.sv scripts/synth_ctrl.tcl
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp LIBERTY=$(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib yosys -q -l build/ctrl/synth.log -c scripts/synth_ctrl.tcl
@@ -34,16 +50,36 @@ build/cells/kq_ctrl.spice: build/ctrl/kq_ctrl.json scripts/json2spice.py
 	python3 scripts/json2spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice kq_ctrl "$(CTRL_PORTS)" > $@.tmp
 	mv $@.tmp $@
 
-sim: netlists
+# Icarus reset test of the controller RTL, prints unknown_outputs
+logic-reset:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp $(CTRL_RTL) benches/kq_ctrl_reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
+
+include rules/rules.mk
+
+sim: netlists layouts
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: netlists
+signoff: netlists layouts
 	signoff run $(CONFIG)
 
-test: netlists
+test: netlists layouts rules
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# committed pictures of the drawn blocks
+layout-plots: layouts
+	for cell in $(DRAWN); do $(PYTHON_EXE) scripts/plot_layout.py build/layout/$$cell.gds doc/layout_$$cell.png; done
+
+# outside CI: the blocks' shortest benches at the crossing corners
+crossings: netlists layouts
+	signoff run -j $(JOBS) crossings/crossings.toml
+
+# outside CI: a dark count while vddh ramps with the cathode bias on
+vddh-ramp: netlists layouts
+	for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml vddh_ramp --corner $$corner || exit 1; done
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 kq_comp: sleep, clamp, release, anode ramps and offset
 .include ../build/cells/kq_comp.spice
+.include ../build/cells/kq_bias.spice
 
 * supplies, the comparator on its own so that its current is measured alone
 vdut vddh_dut 0 {vddh}
@@ -17,19 +18,22 @@ xawake_n awake_h awake_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xassist_p assist_on_h assist_b vddh_bias vddh_bias sg13_hv_pmos w=2u l=0.4u ng=1
 xassist_n assist_on_h assist_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 
-* tail stand-in: 40 uA mirror, switched by en
-itail_ref tail_gate 0 40u
-xtail_diode tail_gate tail_gate vddh_bias vddh_bias sg13_hv_pmos w=8u l=2u ng=2
-xtail_mirror tail_drain tail_gate vddh_bias vddh_bias sg13_hv_pmos w=8u l=2u ng=2
-xtail_switch tail_switched en_b tail_drain vddh_bias sg13_hv_pmos w=4u l=0.4u ng=1
+* tail and stage-2 load bias from kq_bias, on the bias supply
+vreference ibias reference_meter 0
+ireference reference_meter 0 10u
+xbias ibias en_h tail_switched pload ihold1 ihold2 bias_awake_h bias_awake_hb vddh_bias 0 kq_bias
 vtail tail_switched tail 0
 xwire_tail tail 0 cparasitic c=5f
+xwire_pload pload 0 cparasitic c=5f
+xhold1 ihold1 ihold1 vbench vbench sg13_lv_pmos w=1u l=2u ng=1
+xhold2 ihold2 ihold2 vbench vbench sg13_lv_pmos w=1u l=2u ng=1
+xbias_awake 0 bias_awake_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xbias_awake_b 0 bias_awake_hb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 
-* pload stand-in: 20 uA diode, pulled to vddh while en is low
-iload_ref pload_ref 0 20u
-xload_diode pload_ref pload_ref vddh_bias vddh_bias sg13_hv_pmos w=4u l=1u ng=1
-xload_pass pload_ref en_h pload 0 sg13_hv_nmos w=2u l=0.45u ng=1
-xload_off pload en_h vddh_bias vddh_bias sg13_hv_pmos w=1u l=0.4u ng=1
+* assist_h follows en, as it does while arming
+xassist_h_p assist_h en_b vddh_bias vddh_bias sg13_hv_pmos w=2u l=0.4u ng=1
+xassist_h_n assist_h en_b 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xwire_assist_h assist_h 0 cparasitic c=10f
 
 * threshold
 vvth vth 0 0.25
@@ -41,19 +45,23 @@ vanode anode 0 pwl(0 {vddh} 6n {vddh} 6.5n 0 12n 0 12.5n 0.7 16n 0.7 16.5n 0
 + 20n 0 20.5n 0.2 22n 0.2 122n 0.3 222n 0.2)
 ranode anode inp 100
 
-xdut inp inn tail pload awake_h assist_on_h hit_h hit_hb vddh_dut 0 kq_comp
+xdut inp inn tail pload awake_h assist_on_h assist_h hit_h hit_hb late_h late_hb vddh_dut 0 kq_comp
 
 * kq_ls_down inputs and wire
 xload_hit vbench hit_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xload_hitb vbench hit_hb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xwire_hit hit_h 0 cparasitic c=5f
 xwire_hitb hit_hb 0 cparasitic c=5f
+xload_late vbench late_h 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xload_lateb vbench late_hb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+xwire_late late_h 0 cparasitic c=5f
+xwire_lateb late_hb 0 cparasitic c=5f
 
 .tran 5p 225n 0 20p
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(tail) v(hit_h) v(hit_hb) v(assist_on_h) v(vddh_dut) i(vdut) i(vtail)
+save v(inp) v(inn) v(tail) v(hit_h) v(hit_hb) v(late_h) v(assist_on_h) v(vddh_dut) i(vdut) i(vtail)
 + v(xdut.mirror) v(xdut.preamp_out) v(xdut.gain_out)
 run
 let half = v(vddh_dut)[0] / 2
@@ -85,6 +93,17 @@ if release_s > 0
   print release_ns
 else
   echo release_ns = failed
+end
+
+* release timer: late_h must come well after the "below" report
+let late_s = -1
+meas tran late_s trig v(assist_on_h) val=$&half fall=1 targ v(late_h) val=$&half rise=1
+if (late_s > 0) & (release_s > 0)
+  let late_ns = late_s * 1e9
+  let late_margin_ns = (late_s - release_s) * 1e9
+  print late_ns late_margin_ns
+else
+  echo late_margin_ns = failed
 end
 
 * hit_h must hold high from sleep through wake-up until the assist ends

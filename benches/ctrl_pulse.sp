@@ -1,5 +1,6 @@
 Kotan-Quench controller cells: short hit_n pulses while arming
 .include ../build/cells/kq_ctrl.spice
+.include ../build/cells/kq_stop.spice
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -21,8 +22,10 @@ xhit_driver hit_n hit_source vbench 0 sg13g2_buf_2
 xdone_driver done_hold done_source vbench 0 sg13g2_buf_2
 xawake_driver awake vbench vbench 0 sg13g2_buf_2
 xwatch_driver done_watch 0 vbench 0 sg13g2_buf_2
+xlate_driver late 0 vbench 0 sg13g2_buf_2
 
-xdut rst gate hit_n awake done_hold done_watch arm assist en start_hold start_watch stop ready vdd 0 kq_ctrl
+xdut rst gate hit_n awake late stop done_hold done_watch arm assist en start_hold start_watch stop_set_n ready vdd 0 kq_ctrl
+xstop stop_set_n rst done_hold stop vdd 0 kq_stop
 
 * next stages: the shifters' lv inverters and the bench loads of stop and ready
 xarm_load arm_n arm vdd 0 sg13g2_inv_1

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Figures of the channel benches, read from the waveforms that each deck writes with wrdata.
 
-Usage: figures.py BENCH WAVES.dat
+Usage: figures.py BENCH WAVES.dat, or figures.py BENCH FOLDER for the swept benches,
+which read every BENCH_*.dat of one sweep in that folder
 
 Every figure is printed as 'name = value'. A figure whose event is missing from the
 waveforms is printed as 'name = failed', and a file that can't be read stops the script
@@ -9,7 +10,9 @@ with a non-zero exit, so that no old or made-up value is ever printed.
 """
 
 import math
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -19,6 +22,9 @@ FALSE_READY_OVERDRIVE = 0.05
 SETTLE_AFTER_STOP = 20e-9
 DETECT_LIMIT = 3e-9
 FRAME = 1e-3
+RUNT_LOW = 0.1
+RUNT_HIGH = 0.9
+FULL_STOP = 20e-9
 
 
 class WaveError(Exception):
@@ -99,13 +105,17 @@ def quench_times(time, trigger, anode, vddh):
     return found
 
 
-def reset_time(time, gate, anode, ready, vdd):
-    """Gate rise to the later of the anode below ANODE_LOW and ready rising."""
+def reset_time(time, gate, anode, ready, vdd, end=math.inf):
+    """Gate rise to the later of the anode below ANODE_LOW and ready rising, both before
+    end (the first onset), so that a later re-arm is never taken for the first arming."""
+    if end < math.inf:
+        # a bench that fires its avalanche from ready has both cross within one time step
+        end = time[min(np.searchsorted(time, end), len(time) - 1)]
     gate_rise = first_after(crossings(time, gate, vdd / 2, "rise"), time[0])
     if gate_rise is None:
         return None
-    low = first_after(crossings(time, anode, ANODE_LOW, "fall"), gate_rise)
-    armed = first_after(crossings(time, ready, vdd / 2, "rise"), gate_rise)
+    low = first_after(crossings(time, anode, ANODE_LOW, "fall"), gate_rise, end)
+    armed = first_after(crossings(time, ready, vdd / 2, "rise"), gate_rise, end)
     if low is None or armed is None:
         return None
     return max(low, armed) - gate_rise
@@ -174,7 +184,9 @@ def channel(waves):
         show("detect_delay_ns", delay, 1e9)
     for quench in quench_times(time, trigger, anode, vddh) or [None]:
         show("quench_time_ns", quench, 1e9)
-    show("reset_time_ns", reset_time(time, gate, anode, ready, vdd), 1e9)
+    starts = onsets(time, trigger)
+    first_onset = starts[0] if starts else math.inf
+    show("reset_time_ns", reset_time(time, gate, anode, ready, vdd, first_onset), 1e9)
     rises, falls = stop_edges(time, stop, vdd)
     show("holdoff_ns", falls[0] - rises[0] if len(rises) and len(falls) and falls[0] > rises[0] else None, 1e9)
     show("stop_edges", len(rises))
@@ -227,19 +239,75 @@ def ctrl_pulse(waves):
     show("locked_ns", longest(time, (ready > half) & (hit_n < half) & (stop < half)), 1e9)
 
 
-def arming(waves):
-    """An avalanche while the anode still falls gives either no Stop or one within the
-    detect limit, and the next avalanche is detected."""
-    time, trigger, stop, vdd = need(waves, "time", "trigger", "stop", "vdd")
-    vdd = float(np.median(vdd))
-    starts = onsets(time, trigger)
-    if len(starts) != 2:
-        raise WaveError(f"the arming bench needs two avalanches, not {len(starts)}")
-    rises = crossings(time, stop, vdd / 2, "rise")
-    between = rises[(rises >= starts[0]) & (rises < starts[1])]
-    show("stops_while_arming", len(between))
-    show("late_stops", int(np.count_nonzero(between > starts[0] + DETECT_LIMIT)))
-    show("arming_detect_delay_ns", detect_delays(time, trigger, stop, vdd)[1], 1e9)
+def arming(runs):
+    """Onsets swept across the arming window. Each run must give a Stop within the detect
+    limit of its swept onset or none, and bring the anode back within the margin of vddh.
+    In arming_first_* runs the swept onset comes first, and one of them goes on to a
+    normal avalanche at the re-arm; in arming_rearm_* runs it follows a normal avalanche."""
+    late, stopped, quench, next_delays = 0, 0, [], []
+    for name, waves in runs:
+        time, trigger, stop, anode, vdd, vddh = need(waves, "time", "trigger", "stop", "anode", "vdd", "vddh")
+        vdd, vddh = float(np.median(vdd)), float(np.median(vddh))
+        starts = onsets(time, trigger)
+        rearm = name.startswith("arming_rearm_")
+        if len(starts) != 2 if rearm else len(starts) not in (1, 2):
+            raise WaveError(f"{name} holds {len(starts)} avalanches")
+        onset = starts[1] if rearm else starts[0]
+        end = starts[1] if len(starts) == 2 and not rearm else math.inf
+        rises = [edge for edge in crossings(time, stop, vdd / 2, "rise") if onset <= edge < end]
+        stopped += bool(rises)
+        late += sum(edge > onset + DETECT_LIMIT for edge in rises)
+        top = first_after(crossings(time, anode, vddh - QUENCH_MARGIN, "rise"), onset)
+        quench.append(None if top is None else top - onset)
+        if end < math.inf:
+            next_delays.append(detect_delays(time, trigger, stop, vdd)[1])
+    show("arming_runs", len(runs))
+    show("stops_while_arming", stopped)
+    show("late_stops", late)
+    show("arming_quench_ns", None if None in quench else max(quench), 1e9)
+    show("arming_detect_delay_ns", next_delays[0] if len(next_delays) == 1 else None, 1e9)
+
+
+def excursions(time, wave, level):
+    """(start, end, peak) of each stretch of wave above level; a stretch still open at the
+    end of the run ends there."""
+    above = wave > level
+    found, start = [], None
+    for index, flag in enumerate(above):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            found.append((time[start], time[index], float(np.max(wave[start:index]))))
+            start = None
+    if start is not None:
+        found.append((time[start], time[-1], float(np.max(wave[start:]))))
+    return found
+
+
+def hang(time, latch, vdd):
+    """Longest stretch in which the Stop latch sits between RUNT_LOW and RUNT_HIGH of vdd."""
+    middle = (latch > RUNT_LOW * vdd) & (latch < RUNT_HIGH * vdd)
+    return longest(time, middle)
+
+
+def gate_edge(runs):
+    """Stop runts over the runs of the bisection: an excursion above RUNT_LOW of vdd that
+    does not reach RUNT_HIGH or lasts under FULL_STOP."""
+    runts, stops, longest_hang = 0, 0, 0.0
+    for name, waves in runs:
+        time, trigger, stop, latch, vdd = need(waves, "time", "trigger", "stop", "latch", "vdd")
+        vdd = float(np.median(vdd))
+        if len(onsets(time, trigger)) != 1:
+            raise WaveError(f"{name} needs one avalanche")
+        for start, end, peak in excursions(time, stop, RUNT_LOW * vdd):
+            full = peak >= RUNT_HIGH * vdd and end - start >= FULL_STOP
+            runts += not full
+            stops += full
+        longest_hang = max(longest_hang, hang(time, latch, vdd))
+    show("gate_edge_runs", len(runs))
+    show("full_stops", stops)
+    show("stop_runts", runts)
+    show("hang_ns", longest_hang, 1e9)
 
 
 def supply_power(waves):
@@ -268,15 +336,28 @@ def sleep(waves):
     show("current_ua", vdd_current + vddh_current, 1e6)
 
 
-BENCHES = {"channel": channel, "ctrl_pulse": ctrl_pulse, "weak": weak, "arming": arming, "gate_open": gate_open, "empty_gate": empty_gate, "power": power, "sleep": sleep}
+BENCHES = {"channel": channel, "ctrl_pulse": ctrl_pulse, "weak": weak, "gate_open": gate_open, "empty_gate": empty_gate, "power": power, "sleep": sleep}
+SWEEPS = {"arming": arming, "gate_edge": gate_edge}
+
+
+def load_sweep(folder, bench):
+    """(name, waves) of every BENCH_*.dat in folder, in the order of their run numbers."""
+    paths = sorted(Path(folder).glob(f"{bench}_*.dat"), key=lambda path: [
+        int(part) if part.isdigit() else part for part in re.split(r"(\d+)", path.stem)])
+    if not paths:
+        raise WaveError(f"{folder} holds no {bench}_*.dat")
+    return [(path.stem, load(path)) for path in paths]
 
 
 def main(argv):
-    if len(argv) != 3 or argv[1] not in BENCHES:
-        print(f"usage: figures.py {{{','.join(BENCHES)}}} WAVES.dat", file=sys.stderr)
+    if len(argv) != 3 or argv[1] not in BENCHES and argv[1] not in SWEEPS:
+        print(f"usage: figures.py {{{','.join(BENCHES)}}} WAVES.dat, or {{{','.join(SWEEPS)}}} FOLDER", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](load(argv[2]))
+        if argv[1] in SWEEPS:
+            SWEEPS[argv[1]](load_sweep(argv[2], argv[1]))
+        else:
+            BENCHES[argv[1]](load(argv[2]))
     except WaveError as error:
         print(f"figures: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 kq_holdoff: hold-off, reset and idle current
 .include ../build/cells/kq_holdoff.spice
+.include ../build/cells/kq_bias.spice
+.include ../build/cells/kq_comp.spice
 
 vvdd vdd 0 {vdd}
 vbench vbench 0 {vdd}
@@ -8,9 +10,20 @@ vbench vbench 0 {vdd}
 vstart start_src 0 pwl(0 0 5n 0 5.1n {vdd} 65n {vdd} 65.1n 0 68n 0 68.1n {vdd} 128n {vdd} 128.1n 0)
 xdrive start start_src vbench 0 sg13g2_buf_2
 
-* timing current as kq_bias sinks it
+* timing current from kq_bias's sink, enabled as in hold-off, its tail into kq_comp
+* with the anode at vddh
+vvddh vddh 0 {vddh}
+vreference ibias reference_meter 0
+ireference reference_meter 0 10u
+ven_source en_source 0 pwl(0 {vddh} 1n {vddh} 1.1n 0)
+xen_p en_h en_source vddh vddh sg13_hv_pmos w=4u l=0.4u ng=2
+xen_n en_h en_source 0 0 sg13_hv_nmos w=2u l=0.45u ng=1
+xbias ibias en_h tail pload ihold_sink ihold2 awake_h awake_hb vddh 0 kq_bias
+xcomp vddh vth tail pload awake_h 0 0 hit_h hit_hb late_h late_hb vddh 0 kq_comp
+vvth vth 0 0.25
 vmeter ihold ihold_sink 0
-iref ihold_sink 0 2u
+vmeter_watch ihold_watch ihold2 0
+xwatch 0 ihold_watch watch_done vdd 0 kq_holdoff
 
 xdut start ihold done vdd 0 kq_holdoff
 
@@ -22,7 +35,7 @@ xwire done 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save v(vdd) v(start) v(done) i(vvdd) i(vmeter)
+save v(vdd) v(start) v(done) i(vvdd) i(vmeter) i(vmeter_watch)
 run
 let half = v(vdd)[0] / 2
 
@@ -73,8 +86,8 @@ end
 print rising_edges
 print runt_free
 
-* the reference current in the meter is excluded
-let idle_a = -i(vvdd) - i(vmeter)
+* the timing currents of both timers are excluded
+let idle_a = -i(vvdd) - i(vmeter) - i(vmeter_watch)
 meas tran idle_avg avg idle_a from=145n to=160n
 let idle_na = idle_avg * 1e9
 print idle_na

@@ -8,7 +8,8 @@ vrst_source rst_source 0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
 vgate_source gate_source 0 pwl(0 0 20n 0 20.1n {vdd} 10.02u {vdd} 10.0201u 0)
 vtrigger trigger 0 pwl(0 0 5u 0 5.00005u 1 5.0005u 1 5.00055u 0)
 
-.tran 100p 10.5u 0 1n
+* a 1 ns step limit let the step into the re-arm after hold-off collapse on the extracted core
+.tran 100p 10.5u 0 0.5n
 .control
 set num_threads=1
 set wr_singlescale

@@ -35,13 +35,14 @@ xassist_driver assist assist_source vbench 0 sg13g2_inv_1
 * analog path as in the channel
 xswitch anode sense_low arm_h assist_h assist_on_h vddh 0 kq_switch
 xrsense anode sense_low 0 kq_rsense
-xcomp anode vth tail pload awake_h assist_on_h hit_h hit_hb vddh 0 kq_comp
+xcomp anode vth tail pload awake_h assist_on_h assist_h hit_h hit_hb late_h late_hb vddh 0 kq_comp
 xbias ibias en_h tail pload ihold1 ihold2 awake_h awake_hb vddh 0 kq_bias
 xup_arm arm arm_h vdd vddh 0 kq_ls_up
 xup_assist assist assist_h vdd vddh 0 kq_ls_up
 xup_en en en_h vdd vddh 0 kq_ls_up
 xdown_hit hit_hb hit_h hit_n vdd vddh 0 kq_ls_down
 xdown_awake awake_h awake_hb awake vdd vddh 0 kq_ls_down
+xdown_late late_h late_hb late vdd vddh 0 kq_ls_down
 
 * controller input loads and hold-off bias loads
 xhit_load1 hit_load1 awake hit_n ready_stand_in vbench 0 sg13g2_a21oi_1

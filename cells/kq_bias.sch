@@ -64,18 +64,18 @@ C {lab_pin.sym} 1220 430 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 1180 400 0 0 {name=l29 lab=en_b}
 C {lab_pin.sym} 1220 400 0 0 {name=l30 lab=vss}
 T {cancel edge lines up with the switch edge} 1240 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mcancel_mirror l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 400 0 0 {name=Mcancel_mirror l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 0 {name=l31 lab=en_delayed}
 C {lab_pin.sym} 1620 430 0 0 {name=l32 lab=en_delayed}
 C {lab_pin.sym} 1580 400 0 0 {name=l33 lab=mirror_gate}
 C {lab_pin.sym} 1620 400 0 0 {name=l34 lab=vddh}
-T {returns the gate charge that Mtail_mirror takes at turn-on} 1640 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=Mcancel_cascode l=0.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {returns the turn-on charge of Mtail_mirror and of its drawn wiring} 1640 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 400 0 0 {name=Mcancel_cascode l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l35 lab=en_delayed}
 C {lab_pin.sym} 2020 430 0 0 {name=l36 lab=en_delayed}
 C {lab_pin.sym} 1980 400 0 0 {name=l37 lab=ibias}
 C {lab_pin.sym} 2020 400 0 0 {name=l38 lab=vddh}
-T {returns the gate charge that Mtail_cascode takes at turn-on} 2040 320 0 0 0.2 0.2 {}
+T {returns the turn-on charge of Mtail_cascode and of its drawn wiring} 2040 320 0 0 0.2 0.2 {}
 T {tail} 0 650 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=Mtail_mirror l=0.5u w=8u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l39 lab=vddh}
@@ -95,10 +95,6 @@ C {lab_pin.sym} 820 830 0 0 {name=l48 lab=tail}
 C {lab_pin.sym} 780 800 0 0 {name=l49 lab=en_b}
 C {lab_pin.sym} 820 800 0 0 {name=l50 lab=vddh}
 T {under 0.1 V at 40 uA, gate to vss when on} 840 720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 800 0 0 {name=Cwire_tail model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 770 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 1200 830 0 0 {name=l52 lab=vss}
-T {route to the preamp} 1240 720 0 0 0.2 0.2 {}
 T {replica and sink bias} 0 1050 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=Mreplica_mirror l=0.5u w=0.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l53 lab=vddh}
@@ -142,10 +138,6 @@ C {lab_pin.sym} 2420 1230 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 2380 1200 0 0 {name=l79 lab=en_b}
 C {lab_pin.sym} 2420 1200 0 0 {name=l80 lab=vss}
 T {no floating node in sleep} 2440 1120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 1200 0 0 {name=Cwire_gate model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2800 1170 0 0 {name=l81 lab=sink_gate}
-C {lab_pin.sym} 2800 1230 0 0 {name=l82 lab=vss}
-T {route to the sinks} 2840 1120 0 0 0.2 0.2 {}
 T {wake-up boost} 0 1450 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Mboost_switch l=0.7u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l83 lab=vddh}
@@ -202,10 +194,6 @@ C {lab_pin.sym} 1620 2030 0 0 {name=l116 lab=vss}
 C {lab_pin.sym} 1580 2000 0 0 {name=l117 lab=en_b}
 C {lab_pin.sym} 1620 2000 0 0 {name=l118 lab=vss}
 T {no floating node in sleep} 1640 1920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 2000 0 0 {name=Cwire_pload model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2000 1970 0 0 {name=l119 lab=pload}
-C {lab_pin.sym} 2000 2030 0 0 {name=l120 lab=vss}
-T {route to the stage-2 load} 2040 1920 0 0 0.2 0.2 {}
 T {hold-off sinks} 0 2250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=Mhold1 l=0.6u w=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 0 {name=l121 lab=ihold1}
@@ -256,10 +244,6 @@ C {lab_pin.sym} 2020 2830 0 0 {name=l150 lab=vss}
 C {lab_pin.sym} 1980 2800 0 0 {name=l151 lab=settled}
 C {lab_pin.sym} 2020 2800 0 0 {name=l152 lab=vss}
 T {weak, holds the node low once tripped} 2040 2720 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 2800 0 0 {name=Cwire_compare model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 2770 0 0 {name=l153 lab=compare}
-C {lab_pin.sym} 2400 2830 0 0 {name=l154 lab=vss}
-T {short local route} 2440 2720 0 0 0.2 0.2 {}
 T {awake outputs} 0 3050 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=Msettled_p l=0.4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l155 lab=vddh}
@@ -309,11 +293,3 @@ C {lab_pin.sym} 2820 3230 0 0 {name=l184 lab=vss}
 C {lab_pin.sym} 2780 3200 0 0 {name=l185 lab=awake_h}
 C {lab_pin.sym} 2820 3200 0 0 {name=l186 lab=vss}
 T {two 1 um gates, the clamp and 5 fF} 2840 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3200 3200 0 0 {name=Cwire_awake model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3200 3170 0 0 {name=l187 lab=awake_h}
-C {lab_pin.sym} 3200 3230 0 0 {name=l188 lab=vss}
-T {route to the shifter and the comparator} 3240 3120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3600 3200 0 0 {name=Cwire_awake_b model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3600 3170 0 0 {name=l189 lab=awake_hb}
-C {lab_pin.sym} 3600 3230 0 0 {name=l190 lab=vss}
-T {route to the shifter and the comparator} 3640 3120 0 0 0.2 0.2 {}

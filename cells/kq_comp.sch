@@ -10,8 +10,11 @@ C {iopin.sym} -400 -220 0 0 {name=p3 lab=tail}
 C {ipin.sym} -400 -180 0 0 {name=p4 lab=pload}
 C {ipin.sym} -400 -140 0 0 {name=p5 lab=awake_h}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=assist_on_h}
+C {ipin.sym} -400 -80 0 0 {name=p11 lab=assist_h}
 C {opin.sym} -400 -60 0 0 {name=p7 lab=hit_h}
 C {opin.sym} -400 -20 0 0 {name=p8 lab=hit_hb}
+C {opin.sym} -400 0 0 0 {name=p12 lab=late_h}
+C {opin.sym} -400 10 0 0 {name=p13 lab=late_hb}
 C {iopin.sym} -400 20 0 0 {name=p9 lab=vddh}
 C {iopin.sym} -400 60 0 0 {name=p10 lab=vss}
 T {preamp} -100 -420 0 0 0.2 0.2 {}
@@ -68,9 +71,9 @@ T {holds above until awake, sinks the 20 uA load} 640 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=Mclamp_assist l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l33 lab=gain_out}
 C {lab_pin.sym} 920 330 0 1 {name=l34 lab=vss}
-C {lab_pin.sym} 880 300 0 0 {name=l35 lab=assist_on_h}
+C {lab_pin.sym} 880 300 0 0 {name=l35 lab=release_hold}
 C {lab_pin.sym} 920 300 0 1 {name=l36 lab=vss}
-T {holds above while the assist is on} 940 230 0 0 0.2 0.2 {}
+T {holds above until one anode time constant after the assist} 940 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 300 0 0 {name=MPawake l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 330 0 1 {name=l37 lab=awake_b}
 C {lab_pin.sym} 1220 270 0 1 {name=l38 lab=vddh}
@@ -107,11 +110,126 @@ C {lab_pin.sym} 1220 30 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1180 0 0 0 {name=l59 lab=hit_h}
 C {lab_pin.sym} 1220 0 0 1 {name=l60 lab=vss}
 T {one shifter gate and wire} 1240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 450 150 0 0 {name=Cpre model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 450 120 0 0 {name=l61 lab=preamp_out}
-C {lab_pin.sym} 450 180 0 0 {name=l62 lab=vss}
-T {wire estimate} 470 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 750 150 0 0 {name=Cgain model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 750 120 0 0 {name=l63 lab=gain_out}
-C {lab_pin.sym} 750 180 0 0 {name=l64 lab=vss}
-T {wire estimate} 770 140 0 0 0.2 0.2 {}
+T {release timer} -100 580 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 700 0 0 {name=MPassist_b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 730 0 1 {name=l65 lab=assist_on_b}
+C {lab_pin.sym} 20 670 0 1 {name=l66 lab=vddh}
+C {lab_pin.sym} -20 700 0 0 {name=l67 lab=assist_on_h}
+C {lab_pin.sym} 20 700 0 1 {name=l68 lab=vddh}
+T {one gate of the run nand} 40 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MNassist_b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l69 lab=vss}
+C {lab_pin.sym} 20 870 0 1 {name=l70 lab=assist_on_b}
+C {lab_pin.sym} -20 900 0 0 {name=l71 lab=assist_on_h}
+C {lab_pin.sym} 20 900 0 1 {name=l72 lab=vss}
+T {one gate of the run nand} 40 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 700 0 0 {name=MPrun1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 730 0 1 {name=l73 lab=hold_late}
+C {lab_pin.sym} 320 670 0 1 {name=l74 lab=vddh}
+C {lab_pin.sym} 280 700 0 0 {name=l75 lab=assist_h}
+C {lab_pin.sym} 320 700 0 1 {name=l76 lab=vddh}
+T {nand of assist_h, awake_h, release_b} 340 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 450 700 0 0 {name=MPrun2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 470 730 0 1 {name=l77 lab=hold_late}
+C {lab_pin.sym} 470 670 0 1 {name=l78 lab=vddh}
+C {lab_pin.sym} 430 700 0 0 {name=l79 lab=awake_h}
+C {lab_pin.sym} 470 700 0 1 {name=l80 lab=vddh}
+T {nand of assist_h, awake_h, release_b} 490 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MPrun3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 730 0 1 {name=l81 lab=hold_late}
+C {lab_pin.sym} 620 670 0 1 {name=l82 lab=vddh}
+C {lab_pin.sym} 580 700 0 0 {name=l83 lab=release_b}
+C {lab_pin.sym} 620 700 0 1 {name=l84 lab=vddh}
+T {nand of assist_h, awake_h, release_b} 640 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MNrun1 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 930 0 1 {name=l85 lab=run_stack1}
+C {lab_pin.sym} 320 870 0 1 {name=l86 lab=hold_late}
+C {lab_pin.sym} 280 900 0 0 {name=l87 lab=assist_h}
+C {lab_pin.sym} 320 900 0 1 {name=l88 lab=vss}
+T {stack sized for a fast hold} 340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 900 0 0 {name=MNrun2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 470 930 0 1 {name=l89 lab=run_stack2}
+C {lab_pin.sym} 470 870 0 1 {name=l90 lab=run_stack1}
+C {lab_pin.sym} 430 900 0 0 {name=l91 lab=awake_h}
+C {lab_pin.sym} 470 900 0 1 {name=l92 lab=vss}
+T {stack sized for a fast hold} 490 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 900 0 0 {name=MNrun3 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 930 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 620 870 0 1 {name=l94 lab=run_stack2}
+C {lab_pin.sym} 580 900 0 0 {name=l95 lab=release_b}
+C {lab_pin.sym} 620 900 0 1 {name=l96 lab=vss}
+T {stack sized for a fast hold} 640 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 700 0 0 {name=Mlate_switch l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 730 0 1 {name=l97 lab=late_source}
+C {lab_pin.sym} 920 670 0 1 {name=l98 lab=vddh}
+C {lab_pin.sym} 880 700 0 0 {name=l99 lab=hold_late}
+C {lab_pin.sym} 920 700 0 1 {name=l100 lab=vddh}
+T {no current while held} 940 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 900 0 0 {name=Mlate_load l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 930 0 1 {name=l101 lab=late_ramp}
+C {lab_pin.sym} 920 870 0 1 {name=l102 lab=late_source}
+C {lab_pin.sym} 880 900 0 0 {name=l103 lab=pload}
+C {lab_pin.sym} 920 900 0 1 {name=l104 lab=vddh}
+T {same current as Mload} 940 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1100 0 0 {name=Mlate_reset l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1130 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 920 1070 0 1 {name=l106 lab=late_ramp}
+C {lab_pin.sym} 880 1100 0 0 {name=l107 lab=hold_late}
+C {lab_pin.sym} 920 1100 0 1 {name=l108 lab=vss}
+T {as the gain_out clamps} 940 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1100 0 0 {name=Mlate_dummy l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1130 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 1120 1070 0 1 {name=l110 lab=late_ramp}
+C {lab_pin.sym} 1080 1100 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 1120 1100 0 1 {name=l112 lab=vss}
+T {drain of Mgain on the ramp, off} 1140 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 700 0 0 {name=MPlate l=0.4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 730 0 1 {name=l113 lab=late_hb}
+C {lab_pin.sym} 1320 670 0 1 {name=l114 lab=vddh}
+C {lab_pin.sym} 1280 700 0 0 {name=l115 lab=late_ramp}
+C {lab_pin.sym} 1320 700 0 1 {name=l116 lab=vddh}
+T {as MPhit, same trip} 1340 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 900 0 0 {name=MNlate l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 930 0 1 {name=l117 lab=vss}
+C {lab_pin.sym} 1320 870 0 1 {name=l118 lab=late_hb}
+C {lab_pin.sym} 1280 900 0 0 {name=l119 lab=late_ramp}
+C {lab_pin.sym} 1320 900 0 1 {name=l120 lab=vss}
+T {as MNhit, same trip} 1340 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 700 0 0 {name=MPlate_b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 730 0 1 {name=l121 lab=late_h}
+C {lab_pin.sym} 1620 670 0 1 {name=l122 lab=vddh}
+C {lab_pin.sym} 1580 700 0 0 {name=l123 lab=late_hb}
+C {lab_pin.sym} 1620 700 0 1 {name=l124 lab=vddh}
+T {one shifter gate and wire} 1640 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 900 0 0 {name=MNlate_b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 930 0 1 {name=l125 lab=vss}
+C {lab_pin.sym} 1620 870 0 1 {name=l126 lab=late_h}
+C {lab_pin.sym} 1580 900 0 0 {name=l127 lab=late_hb}
+C {lab_pin.sym} 1620 900 0 1 {name=l128 lab=vss}
+T {one shifter gate and wire} 1640 830 0 0 0.2 0.2 {}
+T {release delay} -100 1180 0 0 0.3 0.3 {}
+T {an avalanche held down by the assist needs about 0.3 ns to lift the anode past vth, so the clamp lets go that much after the assist} -100 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1300 0 0 {name=MPrelease_hold l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1330 0 1 {name=l129 lab=release_hold}
+C {lab_pin.sym} 20 1270 0 1 {name=l130 lab=vddh}
+C {lab_pin.sym} -20 1300 0 0 {name=l131 lab=assist_on_b}
+C {lab_pin.sym} 20 1300 0 1 {name=l132 lab=vddh}
+T {clamps at once as the assist starts} 40 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MNrelease_hold l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l133 lab=vss}
+C {lab_pin.sym} 20 1470 0 1 {name=l134 lab=release_hold}
+C {lab_pin.sym} -20 1500 0 0 {name=l135 lab=assist_on_b}
+C {lab_pin.sym} 20 1500 0 1 {name=l136 lab=vss}
+T {long channel, slow release edge} 40 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1300 0 0 {name=MPrelease_b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 1330 0 1 {name=l137 lab=release_b}
+C {lab_pin.sym} 320 1270 0 1 {name=l138 lab=vddh}
+C {lab_pin.sym} 280 1300 0 0 {name=l139 lab=release_hold}
+C {lab_pin.sym} 320 1300 0 1 {name=l140 lab=vddh}
+T {one gate of the run nand} 340 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 1500 0 0 {name=MNrelease_b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 1530 0 1 {name=l141 lab=vss}
+C {lab_pin.sym} 320 1470 0 1 {name=l142 lab=release_b}
+C {lab_pin.sym} 280 1500 0 0 {name=l143 lab=release_hold}
+C {lab_pin.sym} 320 1500 0 1 {name=l144 lab=vss}
+T {one gate of the run nand} 340 1430 0 0 0.2 0.2 {}

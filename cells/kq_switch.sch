@@ -30,9 +30,6 @@ C {lab_pin.sym} -180 -180 0 0 {name=l10 lab=anode}
 C {lab_pin.sym} -180 -120 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} -180 -150 0 0 {name=l12 lab=vss}
 T {30 mA saturation at tt} -160 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -100 -450 0 0 {name=Canode model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -100 -480 0 0 {name=l13 lab=anode}
-C {lab_pin.sym} -100 -420 0 0 {name=l14 lab=vss}
 T {input buffers} 200 -1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -960 0 0 {name=MParm_input l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -960 0 0 {name=l15 lab=arm_h}
@@ -107,9 +104,6 @@ C {lab_pin.sym} 730 -390 0 0 {name=l67 lab=quench_gate_b}
 C {lab_pin.sym} 770 -420 0 0 {name=l68 lab=quench_gate}
 C {lab_pin.sym} 770 -360 0 0 {name=l69 lab=vss}
 C {lab_pin.sym} 770 -390 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 -450 0 0 {name=Cquench model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -480 0 0 {name=l71 lab=quench_gate}
-C {lab_pin.sym} 900 -420 0 0 {name=l72 lab=vss}
 T {arm gate drive} 200 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=MParm_nand1 l=0.4u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -60 0 0 {name=l73 lab=arm_buffered}
@@ -141,9 +135,6 @@ C {lab_pin.sym} 730 60 0 0 {name=l93 lab=arm_gate_b}
 C {lab_pin.sym} 770 30 0 0 {name=l94 lab=arm_gate}
 C {lab_pin.sym} 770 90 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 770 60 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=Carm model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l97 lab=arm_gate}
-C {lab_pin.sym} 900 30 0 0 {name=l98 lab=vss}
 T {assist one-shot} 200 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -100 390 0 0 {name=MPpulse1 l=0.4u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -120 390 0 0 {name=l99 lab=assist_b}
@@ -195,9 +186,6 @@ C {lab_pin.sym} 730 510 0 0 {name=l135 lab=assist_gate_b}
 C {lab_pin.sym} 770 480 0 0 {name=l136 lab=assist_gate}
 C {lab_pin.sym} 770 540 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 770 510 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 450 0 0 {name=Cassist model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 900 420 0 0 {name=l139 lab=assist_gate}
-C {lab_pin.sym} 900 480 0 0 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 750 690 0 0 {name=MPassist_on l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 730 690 0 0 {name=l141 lab=assist_gate_b}
 C {lab_pin.sym} 770 720 0 0 {name=l142 lab=assist_on_h}

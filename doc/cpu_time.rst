@@ -20,14 +20,17 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 300 ns
      - 54 s
    * - arming
-     - 20 ns, then 200 ns
-     - 62 s
+     - 20 to 30 runs to the re-arm after hold-off
+     - about 10 min (12 min at ss_hot)
+   * - gate_edge
+     - 24 runs of 53 ns, bisected
+     - about 10 min
    * - empty_gate
      - 10.1 us, TMAX 1 ns
      - 33 s
    * - power
-     - 10.5 us, TMAX 1 ns
-     - 48 s
+     - 10.5 us, TMAX 0.5 ns
+     - 167 s
    * - sleep
      - 3 us
      - 17 s
@@ -50,8 +53,18 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 30 ns, 14 ns, 80 ns
      - 2.2 s, 2.4 s, 4.4 s
 
-The whole ``.ci/run`` on a clean clone with an empty HOME, which builds the netlists,
-runs the unit tests and runs ``signoff run -j 8`` over the four corners, took 22 minutes
-of CPU and 2 minutes 59 seconds of wall time on eight cores on 2026-12-23. The channel's
-10 us benches stay short because the controller and the timers are idle for most of the
-gate, so ngspice takes steps of TMAX there.
+The arming and gate_edge sweeps were not timed with ``/usr/bin/time``. Their times are the
+spans between the first and the last waveform file of one corner in the CI run of
+2026-12-24, each a single-threaded ngspice run on the extracted core, and the power bench
+was timed with ``/usr/bin/time ngspice`` on its deck from that run. The other figures
+above come from the schematic netlists on 2026-12-23.
+
+The whole ``.ci/run`` on a clean clone with an empty HOME, which builds the netlists and
+the four drawn blocks, runs the rules script and the unit tests, and runs ``signoff run
+-j 8`` on the channel and on the four block configurations, took 3 hours 28 minutes of
+CPU and 34 minutes 37 seconds of wall time on eight cores on 2026-12-24. The sweeps set
+the wall time: the channel's benches took 21 minutes, the arming sweep at ss_hot alone
+about 12 of them, and the planted fault reruns gate_edge at the four corners for another
+12 minutes. That is above the 30 minutes that CI aims at. The channel's 10 us
+benches stay short because the controller and the timers are idle for most of the gate,
+so ngspice takes steps of TMAX there.

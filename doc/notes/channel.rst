@@ -3,7 +3,8 @@ Channel design notes
 
 Figures in these notes come from the schematic netlists, in runs of the channel, arming,
 switch and shifters benches by ``signoff sim signoff/kotan_quench.toml BENCH --corner
-CORNER`` and of the whole ``signoff run signoff/kotan_quench.toml``, on 2026-12-23.
+CORNER`` and of the whole ``signoff run signoff/kotan_quench.toml``, on 2026-12-23 and
+2026-12-24.
 
 Stop load wired to the flop's output
 ------------------------------------
@@ -88,3 +89,104 @@ saturation, its gate-drain charge lifted the mirror gate by about 0.1 V for some
 and the hold-off currents derived from it fell, so the first hold-off lasted 49 ns. The
 kq_bias that replaced it holds its mirror and cascode gates with cap_cmim to vddh, and the
 channel's first hold-off is now 36 ns at tt.
+
+Stop timed by the comparator's release at a re-arm
+--------------------------------------------------
+
+With the release timer in place, an avalanche whose onset fell while the assist still
+held the re-arming anode low gave Stop 3.04 ns after its onset at ss_hot, once kq_comp had
+lost its estimated wire loads. The comparator was released at the moment the assist let
+go, when the avalanche had not yet lifted the anode, so it first reported "below", ready
+was set, and the Stop followed the true "above". The clamp now lets go about 0.3 ns (one
+anode time constant) after the assist ends, through a long-channel pull-down in kq_comp,
+so such an avalanche is seen as "above" from the release and is aborted by the release
+timer. The release timer runs from the same delayed release.
+
+Control vectors lost at each transient
+--------------------------------------
+
+The sweep decks first kept their onset lists and bisection bounds as vectors made with
+``let`` after the first ``tran``. Every ``tran`` opens a plot of its own, and the vectors
+of the previous plot are not visible from it, so the second pass failed to evaluate.
+The control vectors now live in the ``const`` plot, which every plot can read, and are
+updated as ``const.NAME``.
+
+Three-argument max in a B source
+--------------------------------
+
+``max(a, b, c)`` in a B source stopped ngspice with "bad node type 10". The arming deck
+nests two-argument calls.
+
+Reset measure blind to ready in the onset's own step
+----------------------------------------------------
+
+The channel bench fires its first avalanche from ready, so the trigger steps from 0 to 1
+in the time step in which ready crosses vdd/2. Interpolated, ready's crossing at ss_cold
+fell 0.4 ps after the trigger's, and ``reset_time``, bounded by the first onset, found no
+ready and printed a failure. The bound is now the end of the time step that holds the
+onset, with the case ``tests/cases/reset_ready_fires_onset.dat``.
+
+Gate-edge bisection stalled at 100 fs
+-------------------------------------
+
+The gate-edge deck first passed the onset time itself to ``alterparam`` through ``$&``,
+which prints six digits, so near 24 ns the onset moved in steps of 100 fs and the last
+eight runs of the bisection repeated two onsets. The latch then hung for at most 0.36 ns
+at tt, and the planted fault ``stop_filter_buffer`` (a plain inverter in place of the
+filter) gave no runt at any of the four corners. The deck now passes the lead before the
+gate's fall as whole picoseconds and attoseconds, the bisection reaches 1 fs, the latch
+hangs for up to 0.59 ns at tt and 1.76 ns at ss_cold (schematic), and the planted fault
+gives a runt at tt while the filter gives none.
+
+Tail settling against the comparator's release
+----------------------------------------------
+
+On the extracted kq_bias the tail current overshot by about 10 % as the tail switched on
+and came back within 5 % only 2.2 to 2.6 ns after en_h, while the comparator was already
+released 1.4 to 2.3 ns after en_h (bias bench at the four corners and the four crossings).
+The drawn tail_mid and tail_drain wiring couples about 2 fF into the mirror and cascode
+gates beside the devices' own overlap, which the cancel capacitors had been sized to
+return on the schematic. Mcancel_mirror and Mcancel_cascode are now twice as wide (4 um
+and 8 um). With that change patched into the extracted netlist, the tail settled within
+5 % 1.2 to 2.2 ns after en_h, 0.21 to 0.60 ns before the release at every corner and
+crossing. The bias bench also took the release from the assist's end, although the
+clamp now lets go about 0.3 ns later; it now reads the release from kq_comp's own
+release_b.
+
+Wake-up against reset time at ss_hot
+------------------------------------
+
+awake_h rises 2.38 ns after en_h at ss_hot on the extracted kq_bias, against the 2 ns of
+the row ``wake_up``. Ready at ss_hot waits for the stage-2 load bias (pload), which the
+boost and lift of the sink gates drive until the replica has tripped the current
+comparator, so an earlier trip leaves pload to settle more slowly. Three attempts, each
+patched into the extracted netlist and run in the bias and channel benches at ss_hot,
+gave the trade:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - awake_h after en_h
+     - Reset time
+   * - boost devices twice as wide
+     - 2.12 ns
+     - 5.88 ns
+   * - boost twice as wide, Msettled_p twice as wide
+     - 1.95 ns
+     - 5.92 ns
+   * - boost three times as wide, Msettled_p twice as wide
+     - 1.76 ns
+     - 6.00 ns
+
+The reset time is a limit of the specification and the wake-up time is the plan's budget
+line, so the sizes stay as drawn and ``wake_up`` stands in ``signoff/pending`` with its
+best figure.
+
+Power bench lost at the re-arm
+------------------------------
+
+With kq_comp, kq_bias and kq_switch extracted, the power bench stopped at 5.032 us, about
+32 ns after its avalanche, with "timestep too small" at node vth, as the re-arm after
+hold-off came inside a step of up to 1 ns. The bench now limits the step to 0.5 ns, which
+takes its CPU time at tt from about 48 s to 167 s and gives 2.48 uW.

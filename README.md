@@ -22,76 +22,100 @@ back to vddh, and a current-starved hold-off timer decides when the channel re-a
    |    +----+-----+   assist_on_h -----+  |  +--------+  |
    |         | sense_low                |  |  tail, pload, awake_h
    |    +----+-----+                    v  |      v       v
-   +----+ kq_rsense|              +---------------------------+  hit_h, hit_hb
+   +----+ kq_rsense|              +---------------------------+  hit_h, late_h
    |    +----------+              |          kq_comp          |---------+
    +----------------------------->| inp                   inn |         |
                                   +---------------------------+         v
-                                                                   kq_ls_down x2
-                 kq_ls_up x3  <------- arm, assist, en -------+        | hit_n, awake
+                                                                   kq_ls_down x3
+                 kq_ls_up x3  <------- arm, assist, en -------+        | hit_n, awake, late
                                                               |        v
-   gate, rst ---------------------------------------------> kq_ctrl (sg13g2_stdcell)
-                                                              |   ^  ---> stop, ready
-                                         start_hold, start_watch   | done_hold, done_watch
-                                                              v   |
+   gate, rst ---------------------------------------------> kq_ctrl (sg13g2_stdcell) ---> ready
+                                                              |   ^    | stop_set_n
+                                         start_hold, start_watch   |    v
+                                                              v   |  kq_stop ---> stop
                                                         kq_holdoff x2 (ihold1, ihold2)
+                                                          done_hold, done_watch
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads (no block
-is drawn yet), in the run `signoff run signoff/kotan_quench.toml` of 2026-12-23 that
-ended SIGNOFF OPEN. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V,
--20 C), ss_hot (1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C). Where a bench
-fires two avalanches, the worse one is given.
+The figures below come from the run `signoff run -j 8 signoff/kotan_quench.toml` of
+2026-12-24 in `.ci/run` on a clean clone, which ended SIGNOFF OPEN. In that run kq_switch,
+kq_rsense, kq_comp and kq_bias are simulated from their extracted layouts (Magic, with
+wiring capacitance). The shifters, timers, kq_stop and the synthesised controller are
+schematic or stdcell netlists, and the routes between blocks are estimated wire loads,
+since the channel itself is not drawn. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold
+(1.08 V, 3.0 V, -20 C), ss_hot (1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C).
+Where a bench fires two avalanches, the worse one is given.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.56 ns | 1.76 ns | 1.97 ns | 1.50 ns |
-| Quench time | at most 7 ns | 3.61 ns | 4.51 ns | 5.08 ns | 3.24 ns |
-| Reset time | at most 6 ns | 3.13 ns | 4.89 ns | 5.15 ns | 2.47 ns |
+| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.67 ns | 1.89 ns | 2.12 ns | 1.62 ns |
+| Quench time | at most 7 ns | 3.60 ns | 4.43 ns | 5.03 ns | 3.28 ns |
+| Reset time | at most 6 ns | 3.60 ns | 5.22 ns | 5.80 ns | 2.92 ns |
 | Function (arm, two detections, hold-off, re-arm, sleep) | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche detected, 0.45 V anode peak | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche, 20 mismatch samples | 1 each | 20 of 20 | | | |
 | False Stops as 10, 20 and 100 ns gates open | 0 | 0 | 0 | 0 | 0 |
 | Ready while the anode is above threshold | 0 | 0 | 0 | 0 | 0 |
 | False Stops in an empty 10 us gate | 0 | 0 | 0 | 0 | 0 |
-| Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.47 uW | | | |
-| Sleep current, both supplies | at most 1 uA | | | | 0.123 uA |
+| Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.48 uW | | | |
+| Sleep current, both supplies | at most 1 uA | | | | 0.170 uA |
+| Controller outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | |
+| Late Stops, avalanche during arming (onset sweep) | 0 | 0 | 0 | 0 | 0 |
+| Worst quench time over the arming sweep | at most 7 ns | 4.40 ns | 5.37 ns | 6.22 ns | 3.98 ns |
+| Stop runts, avalanche bisected against the gate's fall | 0 | 0 | 0 | 0 | 0 |
+| Longest hang of the Stop latch in that sweep | | 0.67 ns | 1.75 ns | 1.26 ns | 0.42 ns |
+| First hold-off in the channel | | 33.4 ns | 34.1 ns | 37.1 ns | 29.3 ns |
 
-The detect delay at tt misses the 1.5 ns stretch goal by 57 ps. The rows that are not
-built yet are listed in `signoff/pending`. The channel bench at tt is plotted in
-`doc/channel_tt.png`, which `scripts/plot_channel.py` writes from the waveforms of
-`make sim BENCH=channel CORNER=tt`.
+The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the extracted core
+(1.56 ns on the schematics before the repairs, 1.50 ns on the bare schematics after
+them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against the 2 ns of its
+row, is the one own row not met; `doc/notes/channel.rst` gives the trade against the reset
+time. The rows not built yet are listed in `signoff/pending`. The crossing corners are
+recorded in `doc/crossings.rst`, and the drawn blocks in `doc/layout.rst`. The channel
+bench at tt is plotted in `doc/channel_tt.png`, which `scripts/plot_channel.py` writes
+from the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 ## Blocks
 
 | Cell | Contents | Ports |
 |---|---|---|
-| kq_switch | hv quench PMOS, arm NMOS, reset assist NMOS fired by a local vddh one-shot of about 0.5 ns, break-before-make drivers | anode sense_low arm_h assist_h assist_on_h vddh vss |
-| kq_rsense | rppd of 300 Ohm, 5 um wide | anode sense_low vss |
-| kq_comp | hv PMOS-input 5T preamp, inverter gain stage with a 20 uA PMOS load, restoring inverters, clamp to "above" until awake_h is high and assist_on_h is low | inp inn tail pload awake_h assist_on_h hit_h hit_hb vddh vss |
-| kq_bias | cascode PMOS mirror from ibias, switched 40 uA tail, stage-2 load bias, two 2 uA hold-off sinks, awake_h from a tail replica | ibias en_h tail pload ihold1 ihold2 awake_h awake_hb vddh vss |
+| kq_switch | hv quench PMOS, arm NMOS, reset assist NMOS fired by a local vddh one-shot of about 0.5 ns, break-before-make drivers (drawn) | anode sense_low arm_h assist_h assist_on_h vddh vss |
+| kq_rsense | rppd of 300 Ohm, 5 um wide, with dummy strips (drawn) | anode sense_low vss |
+| kq_comp | hv PMOS-input 5T preamp, inverter gain stage with a 20 uA PMOS load, restoring inverters, clamp to "above" until awake_h is high and about 0.3 ns after assist_on_h falls, release timer raising late_h (drawn) | inp inn tail pload awake_h assist_on_h assist_h hit_h hit_hb late_h late_hb vddh vss |
+| kq_bias | cascode PMOS mirror from ibias, switched 40 uA tail, stage-2 load bias, two 2 uA hold-off sinks, awake_h from a tail replica (drawn) | ibias en_h tail pload ihold1 ihold2 awake_h awake_hb vddh vss |
 | kq_holdoff | current-starved ramp on cap_cmim, about 30 ns, reset while start is low | start ihold done vdd vss |
 | kq_ls_up | 1.2 V to vddh shifter, output low when its input is low or vdd is gone | in out vdd vddh vss |
 | kq_ls_down | vddh to 1.2 V shifter, hv NMOS pull-downs into a cross-coupled vdd pair | in inb out vdd vddh vss |
-| kq_ctrl | `rtl/kq_ctrl.sv` synthesised onto sg13g2_stdcell | rst gate hit_n awake done_hold done_watch arm assist en start_hold start_watch stop ready vdd vss |
+| kq_stop | Stop latch set by stop_set_n and cleared by rst or done_hold, with a metastability filter ahead of the port driver | set_n rst done_hold stop vdd vss |
+| kq_ctrl | `rtl/kq_ctrl.sv` synthesised onto sg13g2_stdcell | rst gate hit_n awake late stop done_hold done_watch arm assist en start_hold start_watch stop_set_n ready vdd vss |
 
 `assist_on_h` reports that the assist NMOS is on, so the comparator can't report "below"
 while the assist holds an avalanche down. The controller enters hold-off on the level of
 ready with hit_n low, so a hit_n pulse shorter than its own loop delay still ends in Stop.
+An avalanche that starts while the anode is still coming down is never reported as
+"below". The comparator's release timer then raises `late` about 0.7 ns after the
+comparator was released, and the controller aborts the arming without Stop and goes
+through hold-off. A Stop whose set races the gate's fall leaves the latch in kq_stop
+undecided for a while, and the filter keeps the port low until the latch has resolved.
 
 ## Set-up
 
 Two commands, from the repository's root, on the chip machine image (ngspice 45, xschem,
-Yosys with `read_slang`, and the IHP SG13G2 PDK under `$PDK_ROOT`, default `/opt/pdk`):
+Yosys with `read_slang`, Icarus, Magic, KLayout's Python module in `$PYTHON_EXE`, and the IHP
+SG13G2 PDK under `$PDK_ROOT`, default `/opt/pdk`):
 
 ```
 make sim BENCH=channel CORNER=tt     # builds the netlists and prints the channel's figures at tt
 .ci/run                              # installs the Python packages and runs make test
 ```
 
-`make test` builds every netlist from source, runs the unit tests of the measurement
-script, and runs `signoff run` on each configuration in `signoff/`.
+`make test` builds every netlist and every drawn block from source (Magic writes the GDS),
+runs the rules script, the unit tests, and `signoff run` on each configuration in
+`signoff/`. The channel's configuration simulates the extracted netlists of the drawn
+blocks. Each drawn block has its own configuration, which checks DRC, LVS and one row on
+that block alone.
 
 The project needs `signoff`, the sign-off command installed on the chip machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
@@ -102,12 +126,16 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | Path | Contents |
 |---|---|
 | `cells/` | one xschem schematic per leaf block, and the hand-written top level `kq_channel.spice` |
+| `layout/` | one Magic Tcl script per drawn block, and `add_extblock.py`, which marks the rppd for extraction |
+| `rules/` | `check_rules.py`, which measures LU.b and the wide-metal spacing on each drawn block in KLayout |
 | `rtl/kq_ctrl.sv` | the asynchronous controller, synthesised onto sg13g2_stdcell by `make ctrl` |
-| `scripts/` | the Yosys script and the converter of its netlist to SPICE |
-| `benches/` | ngspice decks, the bench SPAD model and `figures.py`, which measures the written waveforms |
-| `tests/` | unit tests of `figures.py`, with their waveform cases in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review, design notes and CPU times |
+| `scripts/` | the Yosys script, the converter of its netlist to SPICE, and the plotting scripts |
+| `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, and the Icarus reset test of the controller (`make logic-reset`) |
+| `tests/` | unit tests of `figures.py`, of the reset test and of the rules script, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing-corner runs, outside CI (`make crossings`) |
+| `supply/` | the configuration of the vddh ramp with the cathode bias on, outside CI (`make vddh-ramp`) |
+| `doc/` | the design review, design notes, the crossing and supply-ramp records, CPU times and the layout plots |
 
 ## Ports
 
@@ -124,4 +152,5 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 
 The SPAD's cathode bias may be applied only while vddh is within its range, and must be
 removed before vddh, because with vddh at 0 V the diode stays above breakdown with no
-quench.
+quench. A dark count then latches about 1.4 mA until vddh passes about 1.3 V
+(`doc/supply.rst`).
