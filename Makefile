@@ -17,8 +17,12 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 CTRL_RTL ?= rtl/kq_ctrl.sv
 LOGIC_DIR ?= build/logic
+MODEL_PARAMS ?= model/kq_channel_tt.params
+RECORD_DIR ?= build/model_record
+# rate in MHz and number of 10 us gates
+RECORD_RATES := 0.1:200 1:100 3:50 10:20 30:10
 
-.PHONY: all netlists layouts layout-plots ctrl logic-reset sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-record sim test signoff crossings vddh-ramp clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -55,6 +59,21 @@ logic-reset:
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp $(CTRL_RTL) benches/kq_ctrl_reset_tb.sv
 	vvp -n $(LOGIC_DIR)/reset.vvp
+
+# the reset test, then the self-checking bench of the RTL inside the model, prints failures
+logic: logic-reset
+	iverilog -g2012 -o $(LOGIC_DIR)/ctrl.vvp model/kq_channel.sv $(CTRL_RTL) benches/kq_ctrl_tb.sv
+	vvp -n $(LOGIC_DIR)/ctrl.vvp +kq_params=$(MODEL_PARAMS)
+
+# outside CI: seeded random arrivals in many 10 us gates on the model
+model-record:
+	@mkdir -p $(RECORD_DIR)
+	iverilog -g2012 -o $(RECORD_DIR)/record.vvp model/kq_channel.sv rtl/kq_ctrl.sv benches/model_record_tb.sv
+	for pair in $(RECORD_RATES); do \
+	  vvp -n $(RECORD_DIR)/record.vvp +kq_params=$(MODEL_PARAMS) +rate_mhz=$${pair%%:*} +gates=$${pair##*:} +seed=7 \
+	    > $(RECORD_DIR)/rate_$${pair%%:*}.txt || exit 1; \
+	  tr '\n' ' ' < $(RECORD_DIR)/rate_$${pair%%:*}.txt; echo; \
+	done
 
 include rules/rules.mk
 

@@ -3,7 +3,9 @@
 // Timed real-number model of the Kotan-Quench channel with its SPAD. The controller is
 // the RTL itself (rtl/kq_ctrl.sv); everything analog is a set of equations and delays whose
 // values come from a parameter file (+kq_params=FILE) written from block simulations.
-module kq_channel (
+module kq_channel #(
+    parameter real STEP_NS = 0.001
+) (
     input  logic gate,
     input  logic rst,
     input  logic trigger,
@@ -21,7 +23,6 @@ module kq_channel (
   real ctrl_stop_ns = 0.0, ctrl_arm_ns = 0.0, ctrl_disarm_ns = 0.0, ctrl_ready_ns = 0.0;
   int  loaded = 0;
 
-  localparam real STEP_NS = 0.001;
   localparam real SETTLED_V = 1e-6;
 
   // a set pulse shorter than this leaves kq_stop unset; on transistors the boundary
