@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CTRL_RTL ?= rtl/kq_ctrl.sv
 LOGIC_DIR ?= build/logic
 
-.PHONY: all netlists layouts layout-plots ctrl logic-reset sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic-reset flow sim test signoff crossings vddh-ramp clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -55,6 +55,10 @@ logic-reset:
 	@mkdir -p $(LOGIC_DIR)
 	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp $(CTRL_RTL) benches/kq_ctrl_reset_tb.sv
 	vvp -n $(LOGIC_DIR)/reset.vvp
+
+# the kit's OpenROAD flow on the controller RTL, in build/flow; prints its routing and slack figures
+flow:
+	flow/run_flow.sh
 
 include rules/rules.mk
 
