@@ -73,9 +73,10 @@ The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the extracted
 them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against the 2 ns of its
 row, is the one own row not met; `doc/notes/channel.rst` gives the trade against the reset
 time. The rows not built yet are listed in `signoff/pending`. The crossing corners are
-recorded in `doc/crossings.rst`, and the drawn blocks in `doc/layout.rst`. The channel
-bench at tt is plotted in `doc/channel_tt.png`, which `scripts/plot_channel.py` writes
-from the waveforms of `make sim BENCH=channel CORNER=tt`.
+recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
+controller's OpenROAD flow, whose setup slack at the slow corner is -0.40 ns, in
+`doc/flow.rst`. The channel bench at tt is plotted in `doc/channel_tt.png`, which
+`scripts/plot_channel.py` writes from the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 ## Blocks
 
@@ -103,8 +104,9 @@ undecided for a while, and the filter keeps the port low until the latch has res
 ## Set-up
 
 Two commands, from the repository's root, on the chip machine image (ngspice 45, xschem,
-Yosys with `read_slang`, Icarus, Magic, KLayout's Python module in `$PYTHON_EXE`, and the IHP
-SG13G2 PDK under `$PDK_ROOT`, default `/opt/pdk`):
+Yosys with `read_slang`, Icarus, Magic, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, KLayout and its Python module in `$PYTHON_EXE`, and the IHP SG13G2 PDK under
+`$PDK_ROOT`, default `/opt/pdk`):
 
 ```
 make sim BENCH=channel CORNER=tt     # builds the netlists and prints the channel's figures at tt
@@ -129,13 +131,14 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | `layout/` | one Magic Tcl script per drawn block, and `add_extblock.py`, which marks the rppd for extraction |
 | `rules/` | `check_rules.py`, which measures LU.b and the wide-metal spacing on each drawn block in KLayout |
 | `rtl/kq_ctrl.sv` | the asynchronous controller, synthesised onto sg13g2_stdcell by `make ctrl` |
+| `flow/` | the OpenROAD flow of the controller (`make flow`): its configuration, constraints and the scripts that read its figures |
 | `scripts/` | the Yosys script, the converter of its netlist to SPICE, and the plotting scripts |
 | `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, and the Icarus reset test of the controller (`make logic-reset`) |
-| `tests/` | unit tests of `figures.py`, of the reset test and of the rules script, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | unit tests of `figures.py`, of the reset test, of the rules script and of the flow's figure scripts, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing-corner runs, outside CI (`make crossings`) |
 | `supply/` | the configuration of the vddh ramp with the cathode bias on, outside CI (`make vddh-ramp`) |
-| `doc/` | the design review, design notes, the crossing and supply-ramp records, CPU times and the layout plots |
+| `doc/` | the design review, design notes, the crossing and supply-ramp records, the controller's flow, CPU times and the layout plots |
 
 ## Ports
 
