@@ -230,11 +230,22 @@ module kq_channel #(
     anode = v_target + (anode - v_target) * $exp(-step_ns / tau_ns);
   endtask
 
-  // the comparator trips comp_fixed_ns after its overdrive integral reaches comp_charge_vns
+  // the comparator trips comp_fixed_ns after its overdrive integral reaches comp_charge_vns;
+  // while clamped its output is held, and its inner state follows the anode at once
   real overdrive_integral = 0.0;
   logic above_goal = 1'b0;
-  logic hit_law;
-  assign #(comp_fixed_ns, comp_fall_ns) hit_law = above_goal;
+  logic hit_law = 1'b0;
+  int law_change = 0;
+
+  always @(above_goal or released) begin
+    int change;
+    change = ++law_change;
+    if (!released) hit_law = above_goal;
+    else if (above_goal != hit_law) begin
+      #(above_goal ? comp_fixed_ns : comp_fall_ns);
+      if (change == law_change) hit_law = above_goal;
+    end
+  end
 
   task automatic advance_comparator(input real step_ns);
     if (anode > vth_v) begin
@@ -268,7 +279,7 @@ module kq_channel #(
   // comparator output and level shifters down
   logic hit_h;
   assign hit_h = ~released | hit_law;
-  assign #(hit_fall_ns, hit_rise_ns) hit_n = ~hit_h;
+  assign #(hit_rise_ns, hit_fall_ns) hit_n = ~hit_h;
   assign #(hit_rise_ns, hit_fall_ns) awake = awake_h;
   assign #(hit_rise_ns, hit_fall_ns) late = late_h;
 
