@@ -40,9 +40,11 @@ vvth vth 0 0.25
 rvth vth inn 1k
 xwire_inn inn 0 cparasitic c=15f
 
-* anode: sleep at vddh, assist pull-down, avalanche ramp up and down, then a slow sweep
+* anode: sleep at vddh, assist pull-down, avalanche ramp up and down, a slow sweep,
+* then the ramp of a weak avalanche to 0.45 V
 vanode anode 0 pwl(0 {vddh} 6n {vddh} 6.5n 0 12n 0 12.5n 0.7 16n 0.7 16.5n 0
-+ 20n 0 20.5n 0.2 22n 0.2 122n 0.3 222n 0.2)
++ 20n 0 20.5n 0.2 22n 0.2 122n 0.3 222n 0.2
++ 222.5n 0 228n 0 228.5n 0.45 232n 0.45 232.5n 0)
 ranode anode inp 100
 
 xdut inp inn tail pload awake_h assist_on_h assist_h hit_h hit_hb late_h late_hb vddh_dut 0 kq_comp
@@ -57,7 +59,7 @@ xload_lateb vbench late_hb 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
 xwire_late late_h 0 cparasitic c=5f
 xwire_lateb late_hb 0 cparasitic c=5f
 
-.tran 5p 225n 0 20p
+.tran 5p 236n 0 20p
 
 .control
 set num_threads=1
@@ -166,6 +168,16 @@ if pair_other > stress_max_v
 end
 let tail_max_v = vecmax(v(tail))
 print stress_max_v tail_max_v
+
+* weak avalanche, overdrive 0.2 V
+let weak_s = -1
+meas tran weak_s trig difference val=0 rise=1 td=225n targ v(hit_h) val=$&half rise=1 td=225n
+if weak_s > 0
+  let rise_delay_weak_ns = weak_s * 1e9
+  print rise_delay_weak_ns
+else
+  echo rise_delay_weak_ns = failed
+end
 
 rusage cputime
 .endc

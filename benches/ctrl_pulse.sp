@@ -47,5 +47,46 @@ let stop = v(stop)
 let ready = v(ready)
 let vdd = v(vdd)
 wrdata ctrl_pulse.dat hit_n stop ready vdd
+
+* delays of the last gate, whose 400 ps pulse lets ready settle before hit_n falls
+let half = vdd[0] / 2
+let gate_rise = -1
+let arm_rise = -1
+let hit_rise = -1
+let ready_rise = -1
+let hit_fall = -1
+let stop_rise = -1
+let arm_fall = -1
+meas tran gate_rise when v(gate)=$&half rise=1 td=100n
+meas tran arm_rise when v(arm)=$&half rise=1 td=100n
+meas tran hit_rise when v(hit_n)=$&half rise=1 td=100n
+meas tran ready_rise when v(ready)=$&half rise=1 td=100n
+meas tran hit_fall when v(hit_n)=$&half fall=1 td=100n
+meas tran stop_rise when v(stop)=$&half rise=1 td=100n
+meas tran arm_fall when v(arm)=$&half fall=1 td=100n
+if (gate_rise > 0) & (arm_rise > gate_rise)
+  let ctrl_arm_ns = (arm_rise - gate_rise) * 1e9
+  print ctrl_arm_ns
+else
+  echo ctrl_arm_ns = failed
+end
+if (hit_rise > arm_rise) & (ready_rise > hit_rise) & (hit_fall > ready_rise)
+  let ctrl_ready_ns = (ready_rise - hit_rise) * 1e9
+  print ctrl_ready_ns
+else
+  echo ctrl_ready_ns = failed
+end
+if (hit_fall > ready_rise) & (stop_rise > hit_fall)
+  let ctrl_stop_ns = (stop_rise - hit_fall) * 1e9
+  print ctrl_stop_ns
+else
+  echo ctrl_stop_ns = failed
+end
+if (stop_rise > 0) & (arm_fall > stop_rise)
+  let ctrl_disarm_ns = (arm_fall - stop_rise) * 1e9
+  print ctrl_disarm_ns
+else
+  echo ctrl_disarm_ns = failed
+end
 .endc
 .end
