@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
-"""Real-number model of the channel against the transistors at one corner.
-
-Run by signoff as a command bench, from the project's root, with SIGNOFF_DIR,
-SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_VDDH set.
-"""
+"""Real-number model of the channel against the transistors at one corner."""
 
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -42,8 +39,8 @@ RAMP_NS = 0.5
 STRONG_PEAK_V = 0.7
 WEAK_PEAK_V = 0.45
 
-# kq_ls_down follows its in pin, which is hit_hb in the channel, so hit_h rising makes
-# hit_n fall: hit_fall_ns is the shifter bench's falling delay
+# the output of kq_ls_down follows its in pin, which hit_hb drives in the channel, so
+# hit_n falls as hit_h rises and hit_fall_ns is the shifter bench's falling delay
 DECKS = (
     ("anode", "benches/anode_ac.sp", {"c_node_pf": "c_node_pf"}),
     ("sense", "benches/sense.sp", {"path_ohm": "r_sense_ohm"}),
@@ -78,7 +75,7 @@ MODEL_FIGURES = ("detect_delay_1_ns", "detect_delay_2_ns", "reset_time_ns", "que
 
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted", re.IGNORECASE)
+NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -206,8 +203,9 @@ def detect_error(model, transistors):
     return max(abs(ours - theirs) for ours, theirs in zip(model, transistors))
 
 
-# comparator law: the output rises fixed_ns after the overdrive integral from the vth
-# crossing reaches charge_vns
+# comparator law
+# hit_h rises a fixed delay after the overdrive integral, taken from the vth crossing,
+# reaches a charge in V ns
 
 def overdrive_time(charge, peak, rise_ns, vth):
     """Time from the vth crossing of a ramp from 0 V to peak in rise_ns until the overdrive
@@ -289,7 +287,7 @@ def channel_delays(waves):
 
 # runs
 
-def run(command, folder, log, source):
+def run(command, folder, log):
     done = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (Path(folder) / log).write_text(done.stdout)
     return done.stdout, done.returncode
@@ -320,17 +318,19 @@ class Corner:
         folder.mkdir(parents=True, exist_ok=True)
         deck_path = ROOT / deck
         text = deck_path.read_text()
-        top_level = None
+        targets = [match.group(1) for match in map(INCLUDE.match, text.splitlines()) if match]
+
+        # the stdcells of the deck, of its fixture files and of the top level
         pieces = [text]
-        if any((match := INCLUDE.match(line)) and match.group(1).endswith(TOP_LEVEL) for line in text.splitlines()):
+        top_level = None
+        if any(target.endswith(TOP_LEVEL) for target in targets):
             body = top_level_body((ROOT / TOP_LEVEL).read_text())
             top_level = folder / "kq_channel.spice"
             top_level.write_text(body)
             pieces.append(body)
-        for line in text.splitlines():
-            match = INCLUDE.match(line)
-            if match and not match.group(1).startswith("../") and not os.path.isabs(match.group(1)):
-                pieces.append((deck_path.parent / match.group(1)).read_text())
+        for target in targets:
+            if not target.startswith("../") and not os.path.isabs(target):
+                pieces.append((deck_path.parent / target).read_text())
         stdcells = folder / "stdcells.spice"
         stdcells.write_text(stdcell_subcircuits(self.library, used_stdcells(*pieces) - self.defined))
         written = rewrite_deck(text, deck_path.parent, [self.header, self.netlist, stdcells], top_level)
@@ -338,7 +338,7 @@ class Corner:
             written = add_before_end_of_control(written, list(extra))
         (folder / "run.sp").write_text(written)
         (folder / ".spiceinit").write_text(spiceinit(self.pdk_root))
-        output, code = run(["ngspice", "-b", "run.sp"], folder, "run.log", deck)
+        output, code = run(["ngspice", "-b", "run.sp"], folder, "run.log")
         check_ngspice(output, code, deck)
         return output
 
@@ -349,11 +349,11 @@ def model_run(corner, parameters):
     missing = [source for source in MODEL_SOURCES if not (ROOT / source).is_file()]
     if missing:
         raise BenchError(f"the model lacks {', '.join(missing)}")
-    build, code = run(["iverilog", "-g2012", "-o", str(folder / "model.vvp")] + [str(ROOT / source) for source in MODEL_SOURCES],
-                      folder, "iverilog.log", "iverilog")
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    build, code = run(["iverilog", "-g2012", "-o", str(folder / "model.vvp")] + sources, folder, "iverilog.log")
     if code != 0:
         raise BenchError(f"iverilog stopped with exit code {code}: {build.strip()[:300]}")
-    output, code = run(["vvp", "-n", "model.vvp", f"+kq_params={parameters}"], folder, "vvp.log", "vvp")
+    output, code = run(["vvp", "-n", "model.vvp", f"+kq_params={parameters}"], folder, "vvp.log")
     if code != 0 or "FATAL" in output:
         raise BenchError(f"the model stopped (exit code {code}): {output.strip()[-300:]}")
     return parse_figures(output, MODEL_FIGURES, "the model")
@@ -374,7 +374,6 @@ def show(name, value):
 def measure(corner):
     groups = [("bench fixture of benches/spad.sp and benches/stimulus.inc", list(FIXTURE)),
               (f"corner {corner.name}", [("vddh_v", corner.vddh), ("vdd_v", corner.vdd)])]
-    measured = {}
     for name, deck, wanted in DECKS:
         print(f"model: {deck}", file=sys.stderr)
         values = parse_figures(corner.simulate(name, deck), list(wanted), deck)
@@ -387,7 +386,6 @@ def measure(corner):
                                            (WEAK_PEAK_V, values["rise_delay_weak_ns"]))
             group += [("comp_fixed_ns", fixed), ("comp_charge_vns", charge)]
         groups.append((deck, group))
-        measured.update(group)
     parameters = corner.folder / PARAMETERS
     write_parameters(parameters, groups)
 
@@ -425,6 +423,8 @@ def main():
     for avalanche in parts:
         for segment, value in zip(SEGMENTS, avalanche):
             show(f"channel_{segment}_ns", value)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"model: {used.ru_utime + used.ru_stime:.0f} s of CPU in ngspice and Icarus", file=sys.stderr)
     return 0
 
 
