@@ -52,6 +52,13 @@ nominal sample and the 20 mismatch samples of its row in parallel.
    * - sense, switch, shifters
      - 30 ns, 14 ns, 80 ns
      - 2.2 s, 2.4 s, 4.4 s
+   * - model
+     - eight block decks, the channel and the model
+     - 208 s
+
+The model bench was timed with the shell's ``time`` on 2026-12-24, with kq_switch,
+kq_rsense, kq_comp and kq_bias extracted. Of its 208 s, 203 s are ngspice and Icarus. It
+took 186 s at ss_hot, where the channel deck ran for about 80 s of wall time.
 
 The arming and gate_edge sweeps were not timed with ``/usr/bin/time``. Their times are the
 spans between the first and the last waveform file of one corner in the CI run of
