@@ -22,7 +22,7 @@ RECORD_DIR ?= build/model_record
 # rate in MHz and number of 10 us gates
 RECORD_RATES := 0.1:200 1:100 3:50 10:20 30:10
 
-.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-record sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-record flow sim test signoff crossings vddh-ramp clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -74,6 +74,10 @@ model-record:
 	    > $(RECORD_DIR)/rate_$${pair%%:*}.txt || exit 1; \
 	  tr '\n' ' ' < $(RECORD_DIR)/rate_$${pair%%:*}.txt; echo; \
 	done
+
+# the kit's OpenROAD flow on the controller RTL, in build/flow; prints its routing and slack figures
+flow:
+	flow/run_flow.sh
 
 include rules/rules.mk
 
