@@ -22,7 +22,7 @@ RECORD_DIR ?= build/model_record
 # rate in MHz and number of 10 us gates
 RECORD_RATES := 0.1:200 1:100 3:50 10:20 30:10
 
-.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-record flow sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-params model-record flow sim test signoff crossings vddh-ramp clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -64,6 +64,12 @@ logic-reset:
 logic: logic-reset
 	iverilog -g2012 -o $(LOGIC_DIR)/ctrl.vvp model/kq_channel.sv $(CTRL_RTL) benches/kq_ctrl_tb.sv
 	vvp -n $(LOGIC_DIR)/ctrl.vvp +kq_params=$(MODEL_PARAMS)
+
+# the model's parameters at tt, written by the model bench and committed for users of the model
+model-params: netlists layouts
+	signoff sim $(CONFIG) model --corner tt
+	{ echo "# written by benches/model.py at tt through make model-params on $$(date +%F)"; \
+	  grep -v '^#' build/signoff/kotan_quench.sim.model/spec/model/tt/model_params.txt; } > model/kq_channel_tt.params
 
 # outside CI: seeded random arrivals in many 10 us gates on the model
 model-record:
