@@ -18,7 +18,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 CTRL_RTL ?= rtl/kq_ctrl.sv
 LOGIC_DIR ?= build/logic
 
-.PHONY: all netlists layouts layout-plots ctrl logic-reset sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic-reset sim test signoff crossings vddh-ramp detect-curve clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -80,6 +80,12 @@ crossings: netlists layouts
 # outside CI: a dark count while vddh ramps with the cathode bias on
 vddh-ramp: netlists layouts
 	for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml vddh_ramp --corner $$corner || exit 1; done
+
+# outside CI: detect delay against the anode peak at tt, and its plot
+detect-curve: netlists layouts
+	rm -f build/detect_curve.csv
+	signoff sim curves/detect_curve.toml detect_curve --corner tt
+	python3 scripts/plot_detect_curve.py build/detect_curve.csv doc/detect_curve.png
 
 clean:
 	rm -rf build

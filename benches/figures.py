@@ -205,17 +205,25 @@ def empty_gate(waves):
     show("false_stops", len(crossings(time, stop, float(np.median(vdd)) / 2, "rise")))
 
 
-def weak(waves):
-    """Whether the comparator reports an avalanche, with the anode's peak and the delay beside it."""
+def weak_detection(waves):
+    """Anode peak of the one avalanche of a weak-bench run, and the delay from its onset to
+    hit_n falling, None where the comparator does not report it."""
     time, trigger, hit_n, anode, vdd = need(waves, "time", "trigger", "hit_n", "anode", "vdd")
     vdd = float(np.median(vdd))
     starts = onsets(time, trigger)
     if len(starts) != 1:
         raise WaveError(f"the weak bench needs one avalanche, not {len(starts)}")
     edge = first_after(crossings(time, hit_n, vdd / 2, "fall"), starts[0])
-    show("detected", int(edge is not None))
-    show("anode_peak_v", float(np.max(anode[time >= starts[0]])))
-    show("detect_delay_ns", None if edge is None else edge - starts[0], 1e9)
+    peak = float(np.max(anode[time >= starts[0]]))
+    return peak, None if edge is None else edge - starts[0]
+
+
+def weak(waves):
+    """Whether the comparator reports an avalanche, with the anode's peak and the delay beside it."""
+    peak, delay = weak_detection(waves)
+    show("detected", int(delay is not None))
+    show("anode_peak_v", peak)
+    show("detect_delay_ns", delay, 1e9)
 
 
 def longest(time, flags):

@@ -130,12 +130,13 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | `rules/` | `check_rules.py`, which measures LU.b and the wide-metal spacing on each drawn block in KLayout |
 | `rtl/kq_ctrl.sv` | the asynchronous controller, synthesised onto sg13g2_stdcell by `make ctrl` |
 | `scripts/` | the Yosys script, the converter of its netlist to SPICE, and the plotting scripts |
-| `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, and the Icarus reset test of the controller (`make logic-reset`) |
-| `tests/` | unit tests of `figures.py`, of the reset test and of the rules script, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, `detect_curve.py`, which writes the detect curve's CSV, and the Icarus reset test of the controller (`make logic-reset`) |
+| `tests/` | unit tests of `figures.py`, of the detect curve's scripts, of the reset test and of the rules script, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing-corner runs, outside CI (`make crossings`) |
 | `supply/` | the configuration of the vddh ramp with the cathode bias on, outside CI (`make vddh-ramp`) |
-| `doc/` | the design review, design notes, the crossing and supply-ramp records, CPU times and the layout plots |
+| `curves/` | the configuration of the detect delay against anode peak at tt, outside CI (`make detect-curve`) |
+| `doc/` | the design review, design notes, the crossing, supply-ramp and detect-curve records, CPU times and the plots |
 
 ## Ports
 
