@@ -77,9 +77,11 @@ layout-plots: layouts
 crossings: netlists layouts
 	signoff run -j $(JOBS) crossings/crossings.toml
 
-# outside CI: a dark count while vddh ramps with the cathode bias on
+# outside CI: vddh down to 0 V and back up with the cathode bias on, gate low and gate open
 vddh-ramp: netlists layouts
-	for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml vddh_ramp --corner $$corner || exit 1; done
+	for bench in vddh_ramp vddh_ramp_armed; do \
+	  for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml $$bench --corner $$corner || exit 1; done; \
+	done
 
 # outside CI: detect delay against the anode peak at tt, and its plot
 detect-curve: netlists layouts

@@ -58,9 +58,11 @@ First review
      - With vddh at 0 V and the cathode bias on, the SPAD stays above breakdown and a dark
        count latches.
      - risk, no row
-     - Supply sequencing stated in the datasheet: cathode bias only while vddh is in range.
-     - ``make vddh-ramp``, recorded in ``doc/supply.rst``: a dark count at vddh = 0 V
-       latches 1.39 mA (tt) and ends once vddh reaches 1.31 V
+     - Supply sequencing stated in the datasheet: cathode bias only while vddh is in range,
+       and the gate low while it is not.
+     - ``make vddh-ramp``, recorded in ``doc/supply.rst``: with vddh ramped to 0 V and back,
+       a dark count latches below about 1.3 V, holds 1.70 mA (tt) at vddh = 0 V and ends
+       once vddh is back at 1.31 V
    * - 7
      - The anode time constant was taken as C times the sense path. During an avalanche the
        neutral zone is in parallel, so tau is 2.65 pF times 167 Ohm.

@@ -1,47 +1,155 @@
 Supply sequencing
 =================
 
-The SPAD's cathode bias sits above breakdown by the excess bias, and only the quench
-PMOS, fed from vddh, holds the anode high enough to keep the diode below breakdown
-while the gate is low. With vddh at 0 V the anode can't rise, so a dark count latches and
-flows until vddh returns. The cathode bias must therefore be applied only while vddh is
-within its range, and removed before vddh.
+The SPAD's cathode is biased 1.34 V (the excess bias) above breakdown. The channel
+keeps the diode below breakdown only by holding the anode above the excess bias, through
+the quench PMOS at vddh while the gate is low. Once vddh is below about 1.3 V, the anode
+can't be held there, and a dark count latches an avalanche of about 1.7 mA that flows
+until vddh comes back above 1.31 V. With the gate open, the channel no longer re-arms
+reliably once vddh is below its range.
 
-``make vddh-ramp`` runs ``benches/vddh_ramp.sp`` through ``supply/vddh_ramp.toml``
-outside CI: vdd and the cathode bias (vbr + 1.34 V) are on from the start, rst is held
-high and the gate low, vddh stays at 0 V for 0.5 us and then ramps to its corner value in
-2 us, and one dark count starts at 200 ns. kq_switch, kq_rsense, kq_comp and kq_bias are
-simulated from their extracted layouts.
+The supplies are therefore sequenced as follows:
+
+- The cathode bias is applied only after vddh is within its range, and removed before
+  vddh leaves it, at power-down and at any drop of vddh.
+- The gate is held low while vddh is outside its range.
+
+The channel needs no reset after such an avalanche. Once vddh is back, the anode is at
+vddh, the diode carries only its leakage, and Stop and ready are low.
+
+Runs
+----
+
+``make vddh-ramp`` runs ``benches/vddh_ramp.sp`` (gate low) and
+``benches/vddh_ramp_armed.sp`` (gate open from 20 ns to 2.7 us) through
+``supply/vddh_ramp.toml`` at tt and ss_hot, outside CI. Both decks use the channel's
+bench fixture (``benches/stimulus.inc``), so vdd and the cathode bias (vbr + 1.34 V)
+are on from the start, and rst is pulsed for the first 2 ns. vddh starts at its corner
+value, falls to 0 V between 200 ns and 2.2 us, stays at 0 V until 3.2 us and rises back
+to its corner value by 5.2 us. The run ends at 6 us. Dark counts (onsets of the bench
+SPAD) fire every 25 ns from 200 ns to 3.2 us, so the vddh at which an avalanche starts is
+known to within about 40 mV. No counts fire while vddh rises, because a count that ends
+just as the diode reaches its latching current stalls the bench model.
+
+The diode current is the current of the cathode source. An avalanche is taken as latched
+when the bench diode's own latch is set throughout 2.3 to 2.7 us, where vddh is at 0 V,
+and its start and end are the edges of that latch around this window. The sleep state is
+read from 5.7 to 6 us.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_hot
-   * - Diode current held by the dark count, vddh at 0 V
-     - 1.39 mA
-     - 1.49 mA
-   * - Anode while it is held
-     - 0.90 V
-     - 0.86 V
-   * - vddh at which the avalanche stops
+     - Gate low, tt
+     - Gate low, ss_hot
+     - Gate open, tt
+     - Gate open, ss_hot
+   * - Stops while vddh falls
+     - 0
+     - 0
+     - 12
+     - 3
+   * - vddh at the last Stop
+     -
+     -
+     - 1.85 V
+     - 1.83 V
+   * - Avalanche latched
+     - yes
+     - yes
+     - yes
+     - yes
+   * - vddh at its start
+     - 1.28 V
+     - 1.31 V
+     - 1.49 V
+     - 1.31 V
+   * - Anode at its start
+     - 1.28 V
+     - 1.31 V
+     - 0.00 V
+     - 1.31 V
+   * - Diode current, vddh at 0 V
+     - 1.70 mA
+     - 1.68 mA
+     - 1.70 mA
+     - 1.68 mA
+   * - Anode, vddh at 0 V
+     - 0.80 V
+     - 0.80 V
+     - 0.80 V
+     - 0.80 V
+   * - Peak diode current
+     - 1.72 mA
+     - 1.69 mA
+     - 1.89 mA
+     - 1.69 mA
+   * - vddh at which it stops
      - 1.31 V
      - 1.31 V
+     - 1.31 V
+     - 1.31 V
+   * - Time it flows
+     - 2.57 us
+     - 2.75 us
+     - 2.70 us
+     - 2.75 us
+   * - Charge through the diode
+     - 3.10 nC
+     - 3.13 nC
+     - 3.30 nC
+     - 3.13 nC
+   * - Stops after vddh starts to rise
+     - 0
+     - 0
+     - 0
+     - 0
    * - Anode after the ramp
-     - 3.3 V
-     - 3.0 V
+     - 3.30 V
+     - 3.00 V
+     - 3.30 V
+     - 3.00 V
    * - Diode current after the ramp
      - 21 pA
      - 21 pA
+     - 21 pA
+     - 21 pA
+   * - Stop and ready after the ramp
+     - below 1 uV
+     - below 1 uV
+     - below 1 uV
+     - below 1 uV
 
-Run of ``make vddh-ramp`` on 2026-12-24. The dark count latches for as long as vddh is
-below about 1.3 V and ends by itself once the quench PMOS can lift the anode past the
-excess bias. In the waveform at ss_hot the current holds at 1.49 mA while vddh is at 0
-V, falls to 0.3 mA as vddh ramps and the anode follows it up, steps back to 0.8 mA as
-vddh passes about 0.75 V (the anode drops from 1.25 V to 1.1 V, a step in the unpowered
-switch stage whose cause was not traced), and ends at 1.37 us. A ramp of vddh with the
-bias already on therefore costs one avalanche of up to 1.5 mA for the time vddh spends
-below 1.3 V. The held current at vddh = 0 V is the excess bias less the held anode over
-the diode's 320 Ohm neutral zone ((1.34 V - 0.90 V) / 320 Ohm is 1.38 mA at tt). Which
-junctions of the unpowered channel carry it was not traced.
+Results
+-------
+
+Run of ``make vddh-ramp`` on 2026-12-24, 561 s of CPU time (user and system, measured
+with ``/usr/bin/time``) for the four runs. kq_switch, kq_rsense, kq_comp and kq_bias are
+simulated from their extracted layouts, the shifters, timers, kq_stop and the controller
+from their schematic and stdcell netlists.
+
+With the gate low, the anode follows vddh down. Once it is below the excess bias less the
+16 mV that the bench diode's 50 uA latching current needs across its 320 Ohm, a dark
+count latches (the first at vddh = 1.28 V at tt and 1.31 V at ss_hot). The current then
+grows as vddh falls further and settles at 1.7 mA with the anode at 0.80 V while vddh is
+at 0 V. Which junctions of the unpowered channel carry it was not traced. On the way up
+the quench PMOS lifts the anode with vddh, and the avalanche ends by itself at vddh =
+1.31 V at both corners. The rise is the same as a power-up with the cathode bias already
+on.
+
+With the gate open, every dark count was detected and quenched while vddh was in its
+range. Below it, most re-arms were aborted by the release timer (late about 2 ns after
+arm) although no count had arrived, from vddh = 2.58 V on at tt and from 2.94 V on at
+ss_hot. Whether the low vddh or its slope of 1.5 to 1.65 V/us causes this was not
+separated. The counts that met an armed channel were still quenched down to vddh = 1.65
+V (tt) and 1.72 V (ss_hot), some with Stop (the last at 1.85 V and 1.83 V) and some
+aborted without Stop, after at most 12 ns (tt) and 18 ns (ss_hot) of avalanche. The next
+count that met an armed channel, at vddh = 1.49 V (tt) and 1.54 V (ss_hot), was not
+reported by the comparator. It flowed through the arm NMOS at up to 1.89 mA (tt) and
+1.73 mA (ss_hot) with the anode near 0.75 V, until the watch timer ended the arming after
+105 ns (tt) and 142 ns (ss_hot). The quench PMOS then took the anode to vddh, which had
+fallen to the latching limit of about 1.32 V by then. At tt the avalanche went on through
+the quench PMOS as in the gate-low case. At ss_hot it stopped for 7.5 ns, and the next
+count latched it again at vddh = 1.31 V, which is the start given in the table. The gate
+closed at 2.7 us while vddh was at 0 V, and after the ramp the channel was in the same
+clean sleep as with the gate low.

@@ -134,9 +134,9 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | `tests/` | unit tests of `figures.py`, of the detect curve's scripts, of the reset test and of the rules script, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing-corner runs, outside CI (`make crossings`) |
-| `supply/` | the configuration of the vddh ramp with the cathode bias on, outside CI (`make vddh-ramp`) |
+| `supply/` | the configuration of the vddh ramps down to 0 V and back up with the cathode bias on, outside CI (`make vddh-ramp`) |
 | `curves/` | the configuration of the detect delay against anode peak at tt, outside CI (`make detect-curve`) |
-| `doc/` | the design review, design notes, the crossing, supply-ramp and detect-curve records, CPU times and the plots |
+| `doc/` | the design review, design notes, the crossing, supply-sequencing and detect-curve records, CPU times and the plots |
 
 ## Ports
 
@@ -152,6 +152,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | vddh, vdd, vss | supply | | 3.3 V, 1.2 V and ground |
 
 The SPAD's cathode bias may be applied only while vddh is within its range, and must be
-removed before vddh, because with vddh at 0 V the diode stays above breakdown with no
-quench. A dark count then latches about 1.4 mA until vddh passes about 1.3 V
-(`doc/supply.rst`).
+removed before vddh, because with vddh below about 1.3 V the diode stays above breakdown
+with no quench. A dark count then latches about 1.7 mA until vddh is back above 1.31 V.
+The gate must be low while vddh is out of range, since the channel no longer re-arms
+reliably there (`doc/supply.rst`).
