@@ -22,7 +22,7 @@ RECORD_DIR ?= build/model_record
 # rate in MHz and number of 10 us gates
 RECORD_RATES := 0.1:200 1:100 3:50 10:20 30:10
 
-.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-params model-record flow sim test signoff crossings vddh-ramp clean
+.PHONY: all netlists layouts layout-plots ctrl logic logic-reset model-params model-record flow sim test signoff crossings vddh-ramp detect-curve clean
 all: netlists layouts
 
 layouts: $(LAYOUTS)
@@ -106,9 +106,17 @@ layout-plots: layouts
 crossings: netlists layouts
 	signoff run -j $(JOBS) crossings/crossings.toml
 
-# outside CI: a dark count while vddh ramps with the cathode bias on
+# outside CI: vddh down to 0 V and back up with the cathode bias on, gate low and gate open
 vddh-ramp: netlists layouts
-	for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml vddh_ramp --corner $$corner || exit 1; done
+	for bench in vddh_ramp vddh_ramp_armed; do \
+	  for corner in tt ss_hot; do signoff sim supply/vddh_ramp.toml $$bench --corner $$corner || exit 1; done; \
+	done
+
+# outside CI: detect delay against the anode peak at tt, and its plot
+detect-curve: netlists layouts
+	rm -f build/detect_curve.csv
+	signoff sim curves/detect_curve.toml detect_curve --corner tt
+	python3 scripts/plot_detect_curve.py build/detect_curve.csv doc/detect_curve.png
 
 clean:
 	rm -rf build

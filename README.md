@@ -133,12 +133,14 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | `rtl/kq_ctrl.sv` | the asynchronous controller, synthesised onto sg13g2_stdcell by `make ctrl` |
 | `flow/` | the OpenROAD flow of the controller (`make flow`): its configuration, constraints and the scripts that read its figures |
 | `scripts/` | the Yosys script, the converter of its netlist to SPICE, and the plotting scripts |
-| `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, and the Icarus reset test of the controller (`make logic-reset`) |
-| `tests/` | unit tests of `figures.py`, of the reset test, of the rules script and of the flow's figure scripts, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `model/` | the real-number model of the channel (`kq_channel.sv`) and its parameters at tt |
+| `benches/` | ngspice decks, the bench SPAD model, `figures.py`, which measures the written waveforms, the model bench `model.py`, `detect_curve.py`, which writes the detect curve's CSV, and the Icarus benches of the controller and the model |
+| `tests/` | unit tests of the measuring scripts, the model, the logic benches, the rules script and the flow's figure scripts, their cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the channel and each drawn block), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing-corner runs, outside CI (`make crossings`) |
-| `supply/` | the configuration of the vddh ramp with the cathode bias on, outside CI (`make vddh-ramp`) |
-| `doc/` | the design review, design notes, the crossing and supply-ramp records, the controller's flow, CPU times and the layout plots |
+| `supply/` | the configuration of the vddh ramps down to 0 V and back up with the cathode bias on, outside CI (`make vddh-ramp`) |
+| `curves/` | the configuration of the detect delay against anode peak at tt, outside CI (`make detect-curve`) |
+| `doc/` | the datasheet, the design review, design notes, the model, the controller's flow, the crossing, supply-sequencing, detect-curve and long-record records, CPU times and the plots |
 
 ## Ports
 
@@ -154,6 +156,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 | vddh, vdd, vss | supply | | 3.3 V, 1.2 V and ground |
 
 The SPAD's cathode bias may be applied only while vddh is within its range, and must be
-removed before vddh, because with vddh at 0 V the diode stays above breakdown with no
-quench. A dark count then latches about 1.4 mA until vddh passes about 1.3 V
-(`doc/supply.rst`).
+removed before vddh, because with vddh below about 1.3 V the diode stays above breakdown
+with no quench. A dark count then latches about 1.7 mA until vddh is back above 1.31 V.
+The gate must be low while vddh is out of range, since the channel no longer re-arms
+reliably there (`doc/supply.rst`).
