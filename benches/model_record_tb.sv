@@ -17,7 +17,7 @@ module model_record_tb;
 
   real rate_per_ns;
   int gates, seed;
-  int arrivals = 0, avalanches = 0, stops = 0, aborted = 0, stuck = 0, missed = 0;
+  int arrivals = 0, avalanches = 0, stops = 0, aborted = 0, stuck = 0, missed = 0, cut = 0;
   real dead_sum = 0.0;
   int dead_count = 0;
 
@@ -49,17 +49,21 @@ module model_record_tb;
     last_stop = -1.0;
   end
 
-  // an avalanche that starts on an armed channel must give Stop within the detect limit
+  always @(negedge gate) last_stop = -1.0;
+
+  // an avalanche that starts on an armed channel must give Stop within the detect limit,
+  // unless the gate falls first
   always @(posedge dut.avalanche) begin
-    real onset;
     logic armed;
     int stops_before;
-    onset = $realtime;
     armed = ready;
     stops_before = stops;
     #(DETECT_LIMIT);
-    if (armed && stops == stops_before) missed++;
-    if (!armed && stops == stops_before) aborted++;
+    if (stops == stops_before) begin
+      if (!armed) aborted++;
+      else if (!gate) cut++;
+      else missed++;
+    end
   end
 
   function automatic real exponential_draw;
@@ -106,6 +110,7 @@ module model_record_tb;
     $display("avalanches = %0d", avalanches);
     $display("stops = %0d", stops);
     $display("aborted = %0d", aborted);
+    $display("cut_by_gate = %0d", cut);
     $display("lost = %0d", arrivals - stops);
     $display("dead_time_ns = %.3f", dead);
     $display("counted_mhz = %.4f", counted);
