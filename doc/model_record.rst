@@ -92,7 +92,7 @@ inside the gate and gives no Stop.
      - 0
      - 0
 
-Run of ``make model-record`` on 2026-12-24, 110 s of CPU time for the five rates. The
+Run of ``make model-record`` on 2026-12-24, 104 s of CPU time for the five rates. The
 figures come from the model, not from transistors. The counted rate follows the
 dead-time formula within 1.4 % up to 30 MHz, no avalanche stuck and none was missed.
 The dead time grows from 36.7 ns to 38.3 ns with the rate because more arrivals fall
