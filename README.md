@@ -39,8 +39,8 @@ back to vddh, and a current-starved hold-off timer decides when the channel re-a
 
 ## Results
 
-The figures below come from the run `signoff run -j 8 signoff/kotan_quench.toml` of
-2026-12-24 in `.ci/run` on a clean clone, which ended SIGNOFF OPEN. In that run kq_switch,
+The figures below come from the run `signoff run -j 6 signoff/kotan_quench.toml` of
+2026-12-24 on a clean clone at commit 193c097, which ended SIGNOFF OPEN. In that run kq_switch,
 kq_rsense, kq_comp and kq_bias are simulated from their extracted layouts (Magic, with
 wiring capacitance). The shifters, timers, kq_stop and the synthesised controller are
 schematic or stdcell netlists, and the routes between blocks are estimated wire loads,
@@ -61,18 +61,27 @@ Where a bench fires two avalanches, the worse one is given.
 | False Stops in an empty 10 us gate | 0 | 0 | 0 | 0 | 0 |
 | Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.48 uW | | | |
 | Sleep current, both supplies | at most 1 uA | | | | 0.170 uA |
+| Model detect delay against the transistors | at most 0.3 ns | 0.074 ns | 0.132 ns | 0.153 ns | 0.057 ns |
+| First hold-off of the model | 20 to 45 ns | 32.2 ns | 33.3 ns | 36.8 ns | 28.3 ns |
+| Failed checks of the controller bench around the model (Icarus) | 0 | 0 of 789 | | | |
 | Controller outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | |
+| Controller flow: violations after routing | 0 | 0 | | | |
+| Controller flow: setup and hold slack, slow Liberty (1.08 V, 125 C) | at least 0 | -0.402 ns, 0.159 ns | | | |
+| Controller flow: setup and hold slack, fast Liberty (1.32 V, -40 C) | at least 0 | 0.071 ns, 0.066 ns | | | |
 | Late Stops, avalanche during arming (onset sweep) | 0 | 0 | 0 | 0 | 0 |
 | Worst quench time over the arming sweep | at most 7 ns | 4.40 ns | 5.37 ns | 6.22 ns | 3.98 ns |
 | Stop runts, avalanche bisected against the gate's fall | 0 | 0 | 0 | 0 | 0 |
 | Longest hang of the Stop latch in that sweep | | 0.67 ns | 1.75 ns | 1.26 ns | 0.42 ns |
 | First hold-off in the channel | | 33.4 ns | 34.1 ns | 37.1 ns | 29.3 ns |
 
-The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the extracted core
-(1.56 ns on the schematics before the repairs, 1.50 ns on the bare schematics after
-them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against the 2 ns of its
-row, is the one own row not met; `doc/notes/channel.rst` gives the trade against the reset
-time. The rows not built yet are listed in `signoff/pending`. The crossing corners are
+The model rows come from the real-number model fed with the block benches at each
+corner, the controller rows from Icarus and from the flow's routed layout, and the rest
+from transistors. The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the
+extracted core (1.56 ns on the schematics before the repairs, 1.50 ns on the bare
+schematics after them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against
+the 2 ns of its row, is the one own row not met, and its three recorded attempts are in
+`doc/attempts/`. The controller flow misses its setup budget at the slow Liberty corner.
+Both stand in `signoff/pending`. The datasheet is `doc/datasheet.rst`. The crossing corners are
 recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
 controller's OpenROAD flow, whose setup slack at the slow corner is -0.40 ns, in
 `doc/flow.rst`. The channel bench at tt is plotted in `doc/channel_tt.png`, which
@@ -109,8 +118,8 @@ Yosys with `read_slang`, Icarus, Magic, OpenROAD with OpenROAD-flow-scripts unde
 `$PDK_ROOT`, default `/opt/pdk`):
 
 ```
-make sim BENCH=channel CORNER=tt     # builds the netlists and prints the channel's figures at tt
 .ci/run                              # installs the Python packages and runs make test
+make sim BENCH=channel CORNER=tt     # builds the netlists and prints the channel's figures at tt
 ```
 
 `make test` builds every netlist and every drawn block from source (Magic writes the GDS),
