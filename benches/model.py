@@ -76,6 +76,9 @@ MODEL_FIGURES = ("detect_delay_1_ns", "detect_delay_2_ns", "reset_time_ns", "que
 INCLUDE = re.compile(r"^\s*\.inc(?:lude)?\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 NGSPICE_ERROR = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted", re.IGNORECASE)
+# a measure that finds nothing is reported by the deck as a failed figure, which
+# parse_figures rejects if the model needs it
+FAILED_MEASURE = re.compile(r"^\s*error:\s*measure\b", re.IGNORECASE)
 
 
 class BenchError(Exception):
@@ -192,7 +195,7 @@ def check_ngspice(output, code, source):
     if code != 0:
         raise BenchError(f"ngspice stopped with exit code {code} on {source}")
     for line in output.splitlines():
-        if NGSPICE_ERROR.search(line):
+        if NGSPICE_ERROR.search(line) and not FAILED_MEASURE.search(line):
             raise BenchError(f"{source}: {line.strip()}")
 
 

@@ -255,3 +255,14 @@ def test_bench_without_its_corner_prints_a_failure():
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert done.stdout.splitlines() == ["detect_delay_error_ns = failed"]
+
+
+def test_failed_measure_passes_only_while_its_figure_is_not_needed():
+    output = (CASES / "holdoff_long_run.log").read_text()
+    model.check_ngspice(output, 0, "holdoff")
+    found = model.parse_figures(output, ["holdoff_ns", "reset_ns"], "holdoff")
+    assert found["holdoff_ns"] == pytest.approx(36.0)
+    with pytest.raises(model.BenchError, match="failed"):
+        model.parse_figures(output, ["second_holdoff_ns"], "holdoff")
+    with pytest.raises(model.BenchError):
+        model.check_ngspice(output + "Error: unknown subckt: kq_holdoff\n", 0, "holdoff")
