@@ -168,8 +168,9 @@ def add_before_end_of_control(text, lines):
 
 # results
 
-def parse_figures(output, names, source):
-    """{name: float} of the wanted figures, each the last value printed under its name."""
+def parse_figures(output, names, source, allow_failed=False):
+    """{name: float} of the wanted figures, each the last value printed under its name;
+    a figure printed as failed is None where allow_failed is set."""
     values = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
@@ -180,6 +181,9 @@ def parse_figures(output, names, source):
         printed = values.get(name)
         if not printed:
             raise BenchError(f"{source} printed no {name}")
+        if printed[-1] == "failed" and allow_failed:
+            found[name] = None
+            continue
         if "failed" in printed:
             raise BenchError(f"{source} printed {name} = failed")
         try:
@@ -283,9 +287,9 @@ def segments(waves, vth):
 def channel_delays(waves):
     time, trigger, stop, vdd = figures.need(waves, "time", "trigger", "stop", "vdd")
     delays = figures.detect_delays(time, trigger, stop, float(np.median(vdd)))
-    if len(delays) != 2 or None in delays:
-        raise BenchError(f"the channel gave detect delays {delays}, not two")
-    return [delay * 1e9 for delay in delays]
+    if len(delays) != 2:
+        raise BenchError(f"the channel fired {len(delays)} avalanches, not two")
+    return [None if delay is None else delay * 1e9 for delay in delays]
 
 
 # runs
@@ -359,7 +363,7 @@ def model_run(corner, parameters):
     output, code = run(["vvp", "-n", "model.vvp", f"+kq_params={parameters}"], folder, "vvp.log")
     if code != 0 or "FATAL" in output:
         raise BenchError(f"the model stopped (exit code {code}): {output.strip()[-300:]}")
-    return parse_figures(output, MODEL_FIGURES, "the model")
+    return parse_figures(output, MODEL_FIGURES, "the model", allow_failed=True)
 
 
 def write_parameters(path, groups):
@@ -371,7 +375,7 @@ def write_parameters(path, groups):
 
 
 def show(name, value):
-    print(f"{name} = {value:.6g}")
+    print(f"{name} = failed" if value is None else f"{name} = {value:.6g}")
 
 
 def measure(corner):
@@ -399,9 +403,16 @@ def measure(corner):
         "wrdata segments.dat trigger anode hit_h hit_n stop vdd vddh"))
     try:
         transistors = channel_delays(figures.load(corner.folder / "channel" / "channel.dat"))
-        parts = segments(figures.load(corner.folder / "channel" / "segments.dat"), dict(FIXTURE)["vth_v"])
+        segment_waves = figures.load(corner.folder / "channel" / "segments.dat")
     except figures.WaveError as error:
         raise BenchError(str(error)) from None
+
+    # a detection missed on transistors leaves its segments unmeasured
+    try:
+        parts = segments(segment_waves, dict(FIXTURE)["vth_v"])
+    except (BenchError, figures.WaveError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        parts = []
 
     print("model: model/kq_channel.sv", file=sys.stderr)
     model = model_run(corner, parameters)
@@ -413,14 +424,14 @@ def main():
     try:
         corner = Corner(os.environ)
         transistors, parts, model, delays = measure(corner)
-        error = detect_error(delays, transistors)
+        error = None if None in delays + transistors else detect_error(delays, transistors)
     except (BenchError, OSError) as problem:
         print(f"model: {problem}", file=sys.stderr)
         print("detect_delay_error_ns = failed")
         return 1
     show("detect_delay_error_ns", error)
-    show("model_detect_delay_ns", max(delays))
-    show("channel_detect_delay_ns", max(transistors))
+    show("model_detect_delay_ns", None if None in delays else max(delays))
+    show("channel_detect_delay_ns", None if None in transistors else max(transistors))
     for name in ("holdoff_ns", "reset_time_ns", "quench_time_ns", "function"):
         show(name, model[name])
     for avalanche in parts:

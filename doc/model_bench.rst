@@ -21,9 +21,13 @@ The channel bench then runs on transistors, and ``benches/figures.py`` takes its
 delays. The model is compiled with Icarus and run on the parameter file. Nothing is kept
 between runs.
 
-A deck that stops with an error, a figure that is missing or printed as failed, and a
-model run that fails or misses a detection all end the bench with
-``detect_delay_error_ns = failed`` and a non-zero exit.
+A deck that stops with an error, a block figure that is missing or printed as failed,
+and a model that stops all end the bench with ``detect_delay_error_ns = failed`` and a
+non-zero exit. A detection that the model or the transistors miss in a run that
+completes prints ``detect_delay_error_ns = failed`` and leaves the other figures, so that
+the model's hold-off is still judged when a slow timer costs the second detection. A
+measure that a block deck reports as failed stops the bench only where the model needs
+its figure.
 
 Parameters
 ----------

@@ -209,11 +209,23 @@ def test_channel_delays_known_answer():
     assert delays == pytest.approx([3.55 - 2.005, 13.65 - 12.005], abs=1e-6)
 
 
-def test_channel_delays_need_two_stops():
+def test_channel_delay_missed_is_none_and_one_onset_fails():
     waves = figures.load(CASES / "segments.dat")
     waves["stop"] = waves["stop"] * (waves["time"] < 10e-9)
-    with pytest.raises(model.BenchError):
+    assert model.channel_delays(waves) == pytest.approx([3.55 - 2.005, None], abs=1e-6)
+    waves["trigger"] = waves["trigger"] * (waves["time"] < 10e-9)
+    with pytest.raises(model.BenchError, match="not two"):
         model.channel_delays(waves)
+
+
+def test_failed_figure_is_none_only_where_allowed():
+    output = "detect_delay_2_ns = failed\nholdoff_ns = 56.9\n"
+    found = model.parse_figures(output, ["detect_delay_2_ns", "holdoff_ns"], "the model", allow_failed=True)
+    assert found == {"detect_delay_2_ns": None, "holdoff_ns": 56.9}
+    with pytest.raises(model.BenchError, match="failed"):
+        model.parse_figures(output, ["detect_delay_2_ns"], "the model")
+    with pytest.raises(model.BenchError, match="printed no"):
+        model.parse_figures(output, ["function"], "the model", allow_failed=True)
 
 
 # parameter file and model
