@@ -8,6 +8,9 @@ STDCELL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/kq_ctrl.sv
 export SDC_FILE = $(PROJECT_DIR)/flow/kq_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
+# the gate modules of kq_ctrl are mapped one by one, so that synthesis keeps
+# the two-cell paths into arm, assist and en
+export SYNTH_HIERARCHICAL = 1
 export ABC_CLOCK_PERIOD_IN_PS = 400
 
 # timing corners

@@ -52,45 +52,61 @@ set_false_path -fall_from [get_ports {rst done_hold}] -rise_through $recovery
 
 # loop breaks
 # ready and recovery hold themselves through combinational feedback, and
-# recovery also clears assist (start_watch is its copy), which sets it. Each
-# loop is opened where the feedback enters the assign of its own latch, so
-# that every path from a port is still timed. A feedback input is a load of the
-# latch (or of assist) whose cell reaches the latch through unnamed nets only.
+# recovery also clears start_watch, which sets it. Each loop is opened at the
+# input nearest the latch whose fan-in, traced back through internal nets, is
+# the feedback net alone, so that every path from a port is still timed and a
+# buffer that the flow puts on the feedback changes nothing.
+proc feedback_sources {pin stops seen_name} {
+    upvar 1 $seen_name seen
+    set net [get_nets -of_objects $pin]
+    set name [get_full_name $net]
+    if {$name in $stops} {
+        return [list $name]
+    }
+    if {$name in $seen} {
+        return {}
+    }
+    lappend seen $name
+    set sources {}
+    foreach driver [get_pins -of_objects $net -filter "direction == output"] {
+        foreach input [get_pins -of_objects [get_cells -of_objects $driver] -filter "direction == input"] {
+            lappend sources {*}[feedback_sources $input $stops seen]
+        }
+    }
+    return [lsort -unique $sources]
+}
+
 proc latch_feedback_pins {from_net to_net} {
-    set target [get_full_name [get_nets $to_net]]
-    set named [lmap port [get_ports *] {get_full_name $port}]
+    set stops [lsort -unique [concat [lmap port [get_ports *] {get_full_name $port}] $from_net $to_net]]
+    set cells [get_cells -of_objects [get_pins -of_objects [get_nets $to_net] -filter "direction == output"]]
+    set visited {}
     set found {}
-    foreach pin [get_pins -of_objects [get_nets $from_net] -filter "direction == input"] {
-        set cells [list [get_cells -of_objects $pin]]
-        set seen {}
-        while {[llength $cells] > 0} {
-            set cells [lassign $cells cell]
-            set name [get_full_name $cell]
-            if {$name in $seen} {
-                continue
-            }
-            lappend seen $name
-            foreach output [get_pins -of_objects $cell -filter "direction == output"] {
-                set net [get_nets -of_objects $output]
-                set net_name [get_full_name $net]
-                if {$net_name eq $target} {
-                    lappend found $pin
-                } elseif {$net_name ni $named} {
-                    foreach load [get_pins -of_objects $net -filter "direction == input"] {
-                        lappend cells [get_cells -of_objects $load]
-                    }
-                }
+    while {[llength $cells] > 0} {
+        set cells [lassign $cells cell]
+        set name [get_full_name $cell]
+        if {$name in $visited} {
+            continue
+        }
+        lappend visited $name
+        foreach pin [get_pins -of_objects $cell -filter "direction == input"] {
+            set seen {}
+            set sources [feedback_sources $pin $stops seen]
+            set net [get_nets -of_objects $pin]
+            if {$sources eq [list $from_net]} {
+                lappend found $pin
+            } elseif {$from_net in $sources && [get_full_name $net] ni $stops} {
+                lappend cells {*}[get_cells -of_objects [get_pins -of_objects $net -filter "direction == output"]]
             }
         }
     }
     if {[llength $found] == 0} {
         error "no feedback from $from_net into $to_net"
     }
-    return [lsort -unique $found]
+    return $found
 }
 
 set loop_breaks {}
-foreach {from_net to_net} {ready ready recovery recovery assist recovery} {
+foreach {from_net to_net} {ready ready recovery recovery start_watch recovery} {
     lappend loop_breaks {*}[latch_feedback_pins $from_net $to_net]
 }
 set_disable_timing $loop_breaks

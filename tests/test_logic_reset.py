@@ -29,11 +29,12 @@ def test_undriven_ready_is_counted_at_each_check(tmp_path):
 
 
 def test_recovery_loop_without_reset_is_counted(tmp_path):
-    broken = RTL.replace("assign recovery = ~(rst | done_hold)", "assign recovery = ~done_hold")
+    broken = RTL.replace("assign recovery_clear = rst | done_hold;", "assign recovery_clear = done_hold;")
     assert broken != RTL
     code, values = reset_test(tmp_path, broken)
     assert code == 0
-    assert values["unknown_outputs"] == "17"
+    # en stays known while gate is high, since gate & ~rst alone sets it
+    assert values["unknown_outputs"] == "15"
 
 
 def test_missing_or_garbled_rtl_fails(tmp_path):
