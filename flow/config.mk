@@ -19,6 +19,11 @@ export SLOW_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(STDCELL_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.01
 
+# timing repair after placement runs in flow/repair.tcl, on the opened loops
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(PROJECT_DIR)/flow/repair.tcl
+export BUDGET_SDC = $(PROJECT_DIR)/flow/kq_ctrl.sdc
+
 # floorplan
 # the power ring needs a core of about 100 um, 20 um inside the die
 export DIE_AREA = 0 0 140 140

@@ -17,6 +17,10 @@ set_load 0.006 [get_ports stop_set_n]
 set_load 0.005 [get_ports {start_hold start_watch}]
 set_load 0.004 [get_ports ready]
 
+# the sign-off derates, so that the flow's repair aims at the figures
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
 # budgets of the channel's events at the slow corner
 # event, from edge and ports, to edge and ports, limit in ns
 set budgets {
