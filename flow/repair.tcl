@@ -24,6 +24,29 @@ foreach pin $loop_breaks {
     incr copy
 }
 
+# smallest drive first
+# Synthesis gives every gate module the same strong cell, so gates that only
+# hang on a critical net (en_gate on gate, watch_drive on done_hold) load it
+# for nothing. Every cell starts from the smallest drive of its family, and the
+# repair sizes up what the budgets need.
+foreach cell [get_cells *] {
+    if {[string match loop_open_* [get_full_name $cell]]} {
+        continue
+    }
+    set master [get_lib_cells -of_objects $cell]
+    set library [lindex [split [get_full_name $master] /] 0]
+    if {![regexp {^(.*)_([0-9]+)$} [get_name $master] -> family drive]} {
+        continue
+    }
+    set drives [lmap other [get_lib_cells $library/${family}_*] {
+        lindex [regexp -inline "^${family}_(\\d+)\$" [get_name $other]] 1
+    }]
+    set smallest [lindex [lsort -integer [lsearch -all -inline -not $drives {}]] 0]
+    if {$smallest < $drive} {
+        replace_cell $cell [get_lib_cells $library/${family}_$smallest]
+    }
+}
+
 estimate_parasitics -placement
 repair_timing_helper
 
