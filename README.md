@@ -74,8 +74,9 @@ them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against the 2 ns of
 row, is the one own row not met; `doc/notes/channel.rst` gives the trade against the reset
 time. The rows not built yet are listed in `signoff/pending`. The crossing corners are
 recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
-controller's OpenROAD flow, whose setup slack at the slow corner is -0.40 ns, in
-`doc/flow.rst`. The channel bench at tt is plotted in `doc/channel_tt.png`, which
+controller's OpenROAD flow, which meets its five rows, in `doc/flow.rst`. The controller
+was restructured after the run above, and `doc/flow.rst` gives the channel's detect and
+reset times with the new netlist at ss_hot and tt. The channel bench at tt is plotted in `doc/channel_tt.png`, which
 `scripts/plot_channel.py` writes from the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 ## Blocks
