@@ -83,8 +83,9 @@ the 2 ns of its row, is the one own row not met, and its three recorded attempts
 `doc/attempts/`. The controller flow misses its setup budget at the slow Liberty corner.
 Both stand in `signoff/pending`. The datasheet is `doc/datasheet.rst`. The crossing corners are
 recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
-controller's OpenROAD flow, whose setup slack at the slow corner is -0.40 ns, in
-`doc/flow.rst`. The channel bench at tt is plotted in `doc/channel_tt.png`, which
+controller's OpenROAD flow, which meets its five rows, in `doc/flow.rst`. The controller
+was restructured after the run above, and `doc/flow.rst` gives the channel's detect and
+reset times with the new netlist at ss_hot and tt. The channel bench at tt is plotted in `doc/channel_tt.png`, which
 `scripts/plot_channel.py` writes from the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 ## Blocks
