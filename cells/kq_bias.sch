@@ -139,18 +139,18 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l79 lab=en_b}
 C {lab_pin.sym} 2420 1200 0 0 {name=l80 lab=vss}
 T {no floating node in sleep} 2440 1120 0 0 0.2 0.2 {}
 T {wake-up boost} 0 1450 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Mboost_switch l=0.7u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1600 0 0 {name=Mboost_switch l=0.7u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 0 {name=l83 lab=vddh}
 C {lab_pin.sym} 20 1630 0 0 {name=l84 lab=boost_drain}
 C {lab_pin.sym} -20 1600 0 0 {name=l85 lab=en_b}
 C {lab_pin.sym} 20 1600 0 0 {name=l86 lab=vddh}
-T {charges the sink gate in about 0.3 ns} 40 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=Mboost_pass l=0.45u w=0.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {charges the sink gate, 1.2 um for awake_h under 1.9 ns at ss_hot} 40 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1600 0 0 {name=Mboost_pass l=0.45u w=1.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 0 {name=l87 lab=boost_drain}
 C {lab_pin.sym} 420 1630 0 0 {name=l88 lab=sink_gate}
 C {lab_pin.sym} 380 1600 0 0 {name=l89 lab=compare}
 C {lab_pin.sym} 420 1600 0 0 {name=l90 lab=vss}
-T {follower, the boost fades as the comparator node falls} 440 1520 0 0 0.2 0.2 {}
+T {follower as wide as its switch, the boost fades as the comparator node falls} 440 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 1600 0 0 {name=Mlift_switch l=0.7u w=0.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 0 {name=l91 lab=vddh}
 C {lab_pin.sym} 820 1630 0 0 {name=l92 lab=lift_drain}
@@ -245,12 +245,12 @@ C {lab_pin.sym} 1980 2800 0 0 {name=l151 lab=settled}
 C {lab_pin.sym} 2020 2800 0 0 {name=l152 lab=vss}
 T {weak, holds the node low once tripped} 2040 2720 0 0 0.2 0.2 {}
 T {awake outputs} 0 3050 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=Msettled_p l=0.4u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3200 0 0 {name=Msettled_p l=0.4u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 0 {name=l155 lab=vddh}
 C {lab_pin.sym} 20 3230 0 0 {name=l156 lab=settled}
 C {lab_pin.sym} -20 3200 0 0 {name=l157 lab=compare}
 C {lab_pin.sym} 20 3200 0 0 {name=l158 lab=vddh}
-T {small load on the comparator node, high threshold} 40 3120 0 0 0.2 0.2 {}
+T {1.2 um for a high threshold, which sees the trip early enough for awake_h at ss_hot} 40 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3200 0 0 {name=Msettled_n l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3170 0 0 {name=l159 lab=settled}
 C {lab_pin.sym} 420 3230 0 0 {name=l160 lab=vss}

@@ -309,10 +309,10 @@ avalanches, min and max are taken over both and typ is the worse one.
      - 0
    * - Wake-up
      - en_h rising to awake_h rising
-     - 1.35 ns
-     - 1.53 ns
-     - 2.38 ns
-     - at most 2 ns (own row, open)
+     - 1.02 ns
+     - 1.17 ns
+     - 1.85 ns
+     - at most 2 ns (own row)
    * - Comparator delay
      - block bench, anode ramp 0 to 0.7 V in 0.5 ns
      - 0.84 ns
@@ -368,8 +368,10 @@ extracted layouts (Magic, wiring capacitance only). The shifters, timers, kq_sto
 synthesised controller are simulated from their schematics and stdcell netlists, and the
 routes between the blocks are estimated wire loads, because the channel itself is not
 drawn. The SPAD is the bench model (320 Ohm neutral zone, 2.0 pF, 0.5 pF bump). The
-detect delay misses its 1.5 ns stretch goal at tt, and the wake-up figure misses its own
-2 ns budget at ss_hot (see Open items).
+detect delay misses its 1.5 ns stretch goal at tt (see Open items). The wake-up row
+comes from later runs of the bias bench on the extracted kq_bias, with its boost devices
+and Msettled_p at 1.2 um (``signoff sim signoff/kotan_quench.toml bias --corner CORNER``
+at each corner on 2026-12-24, see ``doc/attempts/wake_up_4.rst``).
 
 The detect delay grows as the anode peak falls toward the threshold. At tt, onset to
 hit_n falling is 1.13 ns for a 0.90 V peak, 1.62 ns for 0.45 V and 2.11 ns for 0.35 V
@@ -492,14 +494,10 @@ timing rows at every corner.
 Open items
 ----------
 
-The following figures are not met. Each stands in ``signoff/pending`` with its
-reason.
+The following figures are not met.
 
 - Setup slack of the controller's flow at the slow Liberty corner, -0.402 ns
   (``doc/flow.rst``).
-- Wake-up at ss_hot, 2.38 ns against the 2 ns budget. Three recorded attempts at a
-  faster trip pushed the reset time at ss_hot to 5.88, 5.92 and 6.00 ns, against its
-  6 ns limit (``doc/attempts/``).
 - The detect delay at tt is 1.67 ns against the 1.5 ns stretch goal, which gates
   nothing.
 - The four drawn blocks take 4263 um2 against the plan's target of 3000 um2.

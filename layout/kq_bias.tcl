@@ -132,14 +132,15 @@ set vias {viagate 0 viasrc 0 viadrn 0}
 place sg13_hv_pmos Mawake_b_p 16.4 12.28 w 4 l 0.4 nf 1 topc 0 botc 1 {*}$vias
 place sg13_hv_pmos Mawake_p 18.38 12.28 w 4 l 0.4 nf 1 topc 0 botc 1 {*}$vias
 place sg13_hv_pmos Msettled_b_p 20.36 12.28 w 1.6 l 0.4 nf 1 topc 0 botc 1 {*}$vias
-place sg13_hv_pmos Msettled_p 22.34 12.28 w 0.8 l 0.4 nf 1 topc 0 botc 1 {*}$vias
-place sg13_hv_pmos Mcompare_reset 22.87 13.88 w 0.8 l 0.4 nf 1 topc 1 botc 0 {*}$vias
+place sg13_hv_pmos Msettled_p 22.34 12.28 w 1.2 l 0.4 nf 1 topc 0 botc 1 {*}$vias
+# the compare reset sits high enough to keep its poly 0.24 um from the taller Msettled_p
+place sg13_hv_pmos Mcompare_reset 22.87 14.08 w 0.8 l 0.4 nf 1 topc 1 botc 0 {*}$vias
 place sg13_hv_pmos Mcompare_stop 24.32 12.28 w 0.4 l 0.4 nf 1 topc 0 botc 1 {*}$vias
 place sg13_hv_pmos Mcompare_switch 25.1 13.6 w 0.4 l 0.4 nf 1 topc 1 botc 0 {*}$vias
 place sg13_hv_pmos Mlift_stop 26.3 12.28 w 0.4 l 0.4 nf 1 topc 0 botc 1 {*}$vias
 place sg13_hv_pmos Mlift_switch 28.28 12.28 w 0.4 l 0.7 nf 1 topc 0 botc 1 {*}$vias
 place sg13_hv_pmos Mreplica_switch 30.56 12.28 w 0.8 l 0.4 nf 1 topc 0 botc 1 {*}$vias
-place sg13_hv_pmos Mboost_switch 32.54 12.28 w 0.4 l 0.7 nf 1 topc 0 botc 1 {*}$vias
+place sg13_hv_pmos Mboost_switch 32.54 12.28 w 1.2 l 0.7 nf 1 topc 0 botc 1 {*}$vias
 
 # upper nmos row, bottoms aligned
 place sg13_hv_nmos Men_n 13.06 7.33 w 1 l 0.45 nf 1 topc 0 botc 1 viasrc 0
@@ -155,7 +156,8 @@ place sg13_hv_nmos Msettled_n 22.975 9.22 w 0.3 l 0.45 nf 1 topc 1 botc 0 {*}$vi
 place sg13_hv_nmos Mcompare_latch 24.955 9.22 w 0.3 l 4 nf 1 topc 1 botc 0 polycov 20 {*}$vias
 place sg13_hv_nmos Mcascode_reset 31.195 9.22 w 0.3 l 0.45 nf 1 topc 1 botc 0 {*}$vias
 place sg13_hv_nmos Mlevel 31.55 7.33 w 0.5 l 0.5 nf 2 topc 0 botc 1 conn_gates 1 {*}$vias
-place sg13_hv_nmos Mboost_pass 24.405 7.4 w 0.4 l 0.45 nf 1 topc 1 botc 0 {*}$vias
+# the boost pass grows downward, since its gate pad must stay clear of the latch poly
+place sg13_hv_nmos Mboost_pass 24.405 6.9 w 1.2 l 0.45 nf 1 topc 1 botc 0 {*}$vias
 place sg13_hv_nmos Mcompare_sink 24.82 5.6 w 0.5 l 0.5 nf 3 topc 1 botc 0 conn_gates 1 {*}$vias
 
 # lower nmos row
@@ -339,8 +341,8 @@ slim_via1 22.99 9.45
 m2 22.99 9.45 13.2
 gate_via 23.64 12.68
 gate_via 23.64 9.92
-via1 23.64 14.9
-m2 23.64 9.92 14.9
+via1 23.64 15.1
+m2 23.64 9.92 15.1
 
 # pmos sources down to the ring, the settled inverter's shared with the compare reset above it
 foreach x {16.4 18.38 20.36} {
@@ -352,7 +354,7 @@ foreach x {28.28 32.54} {
     rect metal1 [expr {$x + 1.94}] 12.2 [expr {$x + 2.2}] 13.27
 }
 rect metal1 23.76 12.97 24.55 13.63
-rect metal1 24.29 12.2 24.55 15.23
+rect metal1 24.29 12.2 24.55 15.43
 
 # nmos sources up to the ring
 foreach {x y} {17.885 9.37 19.865 9.37 21.845 9.37 23.825 9.47 29.355 9.47 32.045 9.47} {
@@ -361,13 +363,13 @@ foreach {x y} {17.885 9.37 19.865 9.37 21.845 9.37 23.825 9.47 29.355 9.47 32.04
 }
 
 # compare reset above the settled inverter
-gate_via 24.03 15.52
-tap 24.03 15.52 $switch_channel(en_h)
+gate_via 24.03 15.72
+tap 24.03 15.72 $switch_channel(en_h)
 
 # compare column through the latch, boost pass and sink
 slim_via1 24.97 13.1
 slim_via1 24.97 9.45
-gate_via 24.97 8.2
+gate_via 24.97 8.5
 slim_via1 24.97 6.03
 slim_via1 26.73 6.03
 m2 24.97 6.03 13.1
@@ -487,12 +489,10 @@ foreach {net x0 x1} {
 foreach {x0 y0 x1 y1} {
     24.94 12.97 25.24 13.31
     26.92 12.97 27.22 13.31
-    33.16 12.97 33.46 13.31
     26.5 14.21 26.8 14.55
     22.975 9.29 23.275 9.63
     24.955 9.29 25.255 9.63
     31.195 9.29 31.495 9.63
-    24.405 7.57 24.705 7.91
     32.43 1.89 32.73 2.23
     34.73 1.917 35.03 2.255
 } {rect metal1 $x0 $y0 $x1 $y1}

@@ -156,10 +156,10 @@ release_b.
 Wake-up against reset time at ss_hot
 ------------------------------------
 
-awake_h rises 2.38 ns after en_h at ss_hot on the extracted kq_bias, against the 2 ns of
-the row ``wake_up``. Ready at ss_hot waits for the stage-2 load bias (pload), which the
+awake_h rose 2.38 ns after en_h at ss_hot on the extracted kq_bias, against the 2 ns of
+the row ``wake_up``. Ready at ss_hot waited for the stage-2 load bias (pload), which the
 boost and lift of the sink gates drive until the replica has tripped the current
-comparator, so an earlier trip leaves pload to settle more slowly. Three attempts, each
+comparator, and an earlier trip left pload to settle more slowly. Three attempts, each
 patched into the extracted netlist and run in the bias and channel benches at ss_hot,
 gave the trade:
 
@@ -178,10 +178,15 @@ gave the trade:
    * - boost three times as wide, Msettled_p twice as wide
      - 1.76 ns
      - 6.00 ns
+   * - boost three times as wide, Msettled_p 1.5 times as wide (kept)
+     - 1.85 ns
+     - 4.97 ns
 
-The reset time is a limit of the specification and the wake-up time is the plan's budget
-line, so the sizes stay as drawn and ``wake_up`` stands in ``signoff/pending`` with its
-best figure.
+The first three were not kept, because the reset time is a limit of the specification.
+After the controller was restructured, the reset time at ss_hot fell to 5.00 ns, and the
+fourth attempt was drawn in the schematic and the layout, with Mboost_switch, Mboost_pass
+and Msettled_p 1.2 um wide. Its row comes from the extracted kq_bias in the bias and
+channel benches at ss_hot, with the new controller (``doc/attempts/wake_up_4.rst``).
 
 Power bench lost at the re-arm
 ------------------------------

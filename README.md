@@ -78,10 +78,13 @@ The model rows come from the real-number model fed with the block benches at eac
 corner, the controller rows from Icarus and from the flow's routed layout, and the rest
 from transistors. The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the
 extracted core (1.56 ns on the schematics before the repairs, 1.50 ns on the bare
-schematics after them). The wake-up of the tail, 2.38 ns after en_h at ss_hot against
-the 2 ns of its row, is the one own row not met, and its three recorded attempts are in
-`doc/attempts/`. The controller flow misses its setup budget at the slow Liberty corner.
-Both stand in `signoff/pending`. The datasheet is `doc/datasheet.rst`. The crossing corners are
+schematics after them). The wake-up of the tail missed its 2 ns row in that run, with
+awake_h 2.38 ns after en_h at ss_hot. After the controller was restructured, the boost
+devices and Msettled_p of kq_bias were widened to 1.2 um. The bias bench on the extracted
+kq_bias then gives 1.17, 1.51, 1.85 and 1.02 ns at tt, ss_cold, ss_hot and ff_hot, and the
+channel bench gives a reset time of 4.97 ns at ss_hot (`doc/attempts/wake_up_4.rst`, which
+follows the three earlier attempts). No row stands in `signoff/pending`. The datasheet is
+`doc/datasheet.rst`. The crossing corners are
 recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
 controller's OpenROAD flow, which meets its five rows, in `doc/flow.rst`. The controller
 was restructured after the run above, and `doc/flow.rst` gives the channel's detect and
