@@ -126,25 +126,25 @@ T {one gate of the run nand} 40 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 700 0 0 {name=MPrun1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 730 0 1 {name=l73 lab=hold_late}
 C {lab_pin.sym} 320 670 0 1 {name=l74 lab=vddh}
-C {lab_pin.sym} 280 700 0 0 {name=l75 lab=assist_h}
+C {lab_pin.sym} 280 700 0 0 {name=l75 lab=assist_run}
 C {lab_pin.sym} 320 700 0 1 {name=l76 lab=vddh}
-T {nand of assist_h, awake_h, release_b} 340 630 0 0 0.2 0.2 {}
+T {nand of assist_run, awake_h, release_b} 340 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 450 700 0 0 {name=MPrun2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 470 730 0 1 {name=l77 lab=hold_late}
 C {lab_pin.sym} 470 670 0 1 {name=l78 lab=vddh}
 C {lab_pin.sym} 430 700 0 0 {name=l79 lab=awake_h}
 C {lab_pin.sym} 470 700 0 1 {name=l80 lab=vddh}
-T {nand of assist_h, awake_h, release_b} 490 630 0 0 0.2 0.2 {}
+T {nand of assist_run, awake_h, release_b} 490 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 700 0 0 {name=MPrun3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 730 0 1 {name=l81 lab=hold_late}
 C {lab_pin.sym} 620 670 0 1 {name=l82 lab=vddh}
 C {lab_pin.sym} 580 700 0 0 {name=l83 lab=release_b}
 C {lab_pin.sym} 620 700 0 1 {name=l84 lab=vddh}
-T {nand of assist_h, awake_h, release_b} 640 630 0 0 0.2 0.2 {}
+T {nand of assist_run, awake_h, release_b} 640 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 900 0 0 {name=MNrun1 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 930 0 1 {name=l85 lab=run_stack1}
 C {lab_pin.sym} 320 870 0 1 {name=l86 lab=hold_late}
-C {lab_pin.sym} 280 900 0 0 {name=l87 lab=assist_h}
+C {lab_pin.sym} 280 900 0 0 {name=l87 lab=assist_run}
 C {lab_pin.sym} 320 900 0 1 {name=l88 lab=vss}
 T {stack sized for a fast hold} 340 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 450 900 0 0 {name=MNrun2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -233,3 +233,29 @@ C {lab_pin.sym} 320 1470 0 1 {name=l142 lab=release_b}
 C {lab_pin.sym} 280 1500 0 0 {name=l143 lab=release_hold}
 C {lab_pin.sym} 320 1500 0 1 {name=l144 lab=vss}
 T {one gate of the run nand} 340 1430 0 0 0.2 0.2 {}
+T {run delay} 600 1180 0 0 0.3 0.3 {}
+T {release_b still reads released at a re-arm until the assist is on, so the nand takes assist_h with a slow rise and a fast fall} 600 1210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1300 0 0 {name=MPrun_delay_b l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 1330 0 1 {name=l145 lab=assist_slow_b}
+C {lab_pin.sym} 620 1270 0 1 {name=l146 lab=vddh}
+C {lab_pin.sym} 580 1300 0 0 {name=l147 lab=assist_h}
+C {lab_pin.sym} 620 1300 0 1 {name=l148 lab=vddh}
+T {fast rise of assist_slow_b} 640 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1500 0 0 {name=MNrun_delay_b l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 1530 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 620 1470 0 1 {name=l150 lab=assist_slow_b}
+C {lab_pin.sym} 580 1500 0 0 {name=l151 lab=assist_h}
+C {lab_pin.sym} 620 1500 0 1 {name=l152 lab=vss}
+T {one small gate} 640 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 1300 0 0 {name=MPrun_delay l=2.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 1330 0 1 {name=l153 lab=assist_run}
+C {lab_pin.sym} 920 1270 0 1 {name=l154 lab=vddh}
+C {lab_pin.sym} 880 1300 0 0 {name=l155 lab=assist_slow_b}
+C {lab_pin.sym} 920 1300 0 1 {name=l156 lab=vddh}
+T {weak and long, assist_run rises after release_b has fallen} 940 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1500 0 0 {name=MNrun_delay l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 1530 0 1 {name=l157 lab=vss}
+C {lab_pin.sym} 920 1470 0 1 {name=l158 lab=assist_run}
+C {lab_pin.sym} 880 1500 0 0 {name=l159 lab=assist_slow_b}
+C {lab_pin.sym} 920 1500 0 1 {name=l160 lab=vss}
+T {stops the timer at once when the assist ends} 940 1430 0 0 0.2 0.2 {}

@@ -441,11 +441,11 @@ violation.
    * - kq_rsense
      - 135.9 um2
    * - kq_comp
-     - 313.3 um2
+     - 313.8 um2
    * - kq_bias
      - 1275.3 um2
    * - core, four blocks
-     - 4263 um2
+     - 4264 um2
 
 The drawn blocks put 28.5 fF of wiring on the anode. Areas and wiring are from the
 configurations of the blocks and the channel bench at tt in the CI run of 2026-12-24
@@ -500,4 +500,4 @@ The following figures are not met.
   (``doc/flow.rst``).
 - The detect delay at tt is 1.67 ns against the 1.5 ns stretch goal, which gates
   nothing.
-- The four drawn blocks take 4263 um2 against the plan's target of 3000 um2.
+- The four drawn blocks take 4264 um2 against the plan's target of 3000 um2.

@@ -38,8 +38,8 @@ the block, device capacitance excluded.
      - sense_resistance, 255 to 345 Ohm (270.5 to 327.7 Ohm)
      - 1.5 fF
    * - kq_comp
-     - 313.3 um2
-     - comparator_delay, at most 1.2 ns (1.02 ns at ss_hot)
+     - 313.8 um2
+     - comparator_delay, at most 1.2 ns (1.00 ns at ss_hot)
      - 2.4 fF on inp
    * - kq_bias
      - 1275.3 um2
@@ -47,7 +47,7 @@ the block, device capacitance excluded.
      -
 
 The drawn blocks put 28.5 fF of wiring on the anode, beside the 30 fF estimated for the
-route between them. The core is 4263 um2 against the plan's target of 3000 um2, which is
+route between them. The core is 4264 um2 against the plan's target of 3000 um2, which is
 not met (see ``doc/notes/layout.rst``). Every block has zero LU.b and zero wide-metal
 violations.
 

@@ -247,7 +247,7 @@ rect metal2 19.35 0 19.65 12.36
 via1 19.5 0.25
 via1 19.5 12.13
 
-# nand3 of assist_h, awake_h, release_b
+# nand3 of assist_run, awake_h, release_b
 device nand_p sg13_hv_pmos 10.88 8.2 w 1 l 0.4 nf 3 topc 1 botc 0
 device nand_n sg13_hv_nmos 10.88 10.77 w 1.5 l 0.45 nf 3 topc 0 botc 1
 foreach x {10.075 10.88 11.685} {
@@ -342,15 +342,13 @@ foreach {name x} {
 device release_b_n sg13_hv_nmos 9.855 12.95 w 0.5 l 0.45 topc 1 botc 0
 device release_hold_n sg13_hv_nmos 11.94 12.85 w 0.3 l 1.5 topc 1 botc 0
 device assist_n sg13_hv_nmos 13.805 12.95 w 0.5 l 0.45 topc 1 botc 0
-tap hvnsd hvnsc 13.7 14.44 14.06 14.94
 
 # vddh over the top to the pair ring, vss down to the rail
 foreach x {8.66 10.22 11.78 13.34} {
     rect metal1 $x-0.13 14.51 $x+0.13 15.37
 }
-rect metal1 7.72 15.07 14.03 15.37
+rect metal1 7.72 15.07 16.11 15.37
 rect metal1 7.72 14.6 8.02 15.37
-rect metal1 13.73 14.47 14.03 15.37
 rect metal1 10.14 12.3 10.4 12.9
 rect metal1 12.75 12.3 13.01 12.85
 rect metal1 14.09 12.3 14.35 12.9
@@ -387,6 +385,51 @@ rect metal2 9.34 12.19 9.54 14.84
 rect metal2 9.34 12.19 11.785 12.39
 rect metal2 11.585 9.21 11.785 12.39
 
+# run delay to the right of the release row: the assist_h inverter shares a source with the
+# assist inverter on both rows, and the well tap sits between it and the long pmos. The long
+# pmos keeps its own diffusion, since a source shared with the 0.5u fingers breaks Gat.d.
+rect nwell 14.68 13.82 19.63 15.56
+device run_delay_b_p sg13_hv_pmos 14.12 14.69 w 0.5 l 0.4 nf 2 topc 0 botc 1
+device run_delay_p sg13_hv_pmos 17.42 14.69 w 0.3 l 2.5 topc 0 botc 1
+device run_delay_b_n sg13_hv_nmos 14.635 12.95 w 0.5 l 0.45 topc 1 botc 0
+device run_delay_n sg13_hv_nmos 16.6 12.95 w 0.5 l 0.45 nf 2 topc 1 botc 0
+tap hvnsd hvnsc 15.26 14.44 15.62 14.94
+rect metal1 14.77 14.51 15.03 15.37
+rect metal1 15.29 14.47 15.59 15.37
+rect metal1 15.85 14.61 16.11 15.37
+foreach x {15.77 17.43} {
+    rect metal1 $x-0.13 12.3 $x+0.13 12.9
+}
+
+# assist_h, and the bar that joins the two gates of its pmos
+rect metal1 13.55 14.14 14.69 14.3
+rect metal1 14.5 13.34 14.69 14.3
+
+# assist_slow_b: drains to the gates of the long pmos and its nmos
+via1 14.12 14.69
+via1 15.05 12.95
+via1 15.65 13.75
+rect metal2 14.02 13.6 14.22 14.84
+rect metal2 14.02 13.6 15.75 13.9
+rect metal2 14.95 12.8 15.15 13.9
+rect metal1 15.5 13.34 17.22 13.5
+rect metal1 15.5 13.34 15.8 13.9
+rect metal1 16.81 13.34 17.07 14.4
+
+# assist_run: drains, then over the upper rail on metal3 to the nand
+rect metal1 18.73 14.61 19.31 14.77
+rect metal1 19.05 12.85 19.31 14.77
+via1 19.18 13.0
+via1 16.6 12.95
+rect metal2 16.5 12.85 19.28 13.05
+rect metal2 16.5 10.95 16.7 13.1
+via2 16.6 11.1
+rect metal3 9.975 11.0 16.75 11.2
+via2 10.125 11.1
+rect metal2 10.025 9.21 10.225 11.25
+rect metal1 10.2 9.21 10.3 9.51
+via1 10.125 9.36
+
 # ports
 label_port inp metal2 4.35 14.14
 label_port inn metal3 4.35 5.47
@@ -394,7 +437,7 @@ label_port tail metal2 4.35 11.0
 label_port pload metal3 11.5 5.83
 label_port awake_h metal3 12.5 3.3
 label_port assist_on_h metal1 13.4 13.42
-label_port assist_h metal1 9.3 9.36
+label_port assist_h metal1 14.6 13.8
 label_port hit_h metal2 12.6 3.2
 label_port hit_hb metal2 14.0 3.2
 label_port late_h metal2 18.8 9.8
