@@ -100,14 +100,18 @@ The figures below were taken with the extracted layout of kq_bias, using
      - 4.95 ns
      - 3.23 ns
 
-The arming bench at ss_hot gives no late Stop and a worst quench time of 6.11 ns over
-its 28 onsets. Its long run, in which the first arming is aborted and a normal avalanche
-should follow at the re-arm's ready, prints no detect delay, so the row
-``detect_after_arming_avalanche`` is not measured. In that run late_h rises again about
-1 ns after arm_h at the re-arm, the second arming is aborted as well, and ready never
-rises before the run ends. The same run in a reduced deck with the drawn sizes of kq_bias
-(its extracted netlist from before the change) behaves the same way within 0.5 ns, so the
-failure does not come from the new widths.
+The arming bench at ss_hot gave no late Stop and a worst quench time of 6.11 ns over
+its 28 onsets, but its long run, in which the first arming is aborted and a normal
+avalanche should follow at the re-arm's ready, printed no detect delay. late_h rose
+again about 1 ns after arm_h at the re-arm, the second arming was aborted as well, and
+ready never rose before the run ended. That pulse came from a race in kq_comp's release
+timer, which ran at a re-arm from the rise of assist_h until the assist clamped
+release_b. The restructured controller latched the pulse, where the older one had not.
+The race is fixed in kq_comp (section "Release timer started by a re-arm" of
+``doc/notes/kq_comp.rst``). After that fix, with the extracted layouts at ss_hot, the
+arming bench gives no late Stop in 28 runs, a worst quench time of 6.18 ns, and a detect
+delay of 2.05 ns for the avalanche after the aborted arming (row
+``detect_after_arming_avalanche``, at most 3 ns).
 
 The change was kept. The restructured controller left the reset time at ss_hot about
 1 ns below its 6 ns limit, and the faster trip no longer lengthens it.
