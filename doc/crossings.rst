@@ -44,10 +44,11 @@ blocks from their schematics.
 Results
 -------
 
-Run of ``make crossings`` on a clean clone on 2026-12-24, at the commit that drew kq_bias
-with the cancel capacitors of its final sizes (``SIGNOFF PASS crossings``, 13 of 13 rows
-met, 3 minutes 53 seconds of wall time on eight cores). The rows are the blocks' own rows
-of the channel's configuration.
+Run of ``make crossings JOBS=2`` in the work tree on 2026-12-24, at commit fe77f35, with
+the restructured controller, the widened boost devices of kq_bias and the run delay of
+kq_comp's release timer (``SIGNOFF PASS crossings``, 13 of 13 rows met, 10 minutes 46
+seconds of wall time on two jobs while another run shared the machine). The rows are the
+blocks' own rows of the channel's configuration.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +61,10 @@ of the channel's configuration.
      - ff_hot_wcs
    * - ``no_lock_on_short_hit``
      - at most 1 ns
-     - 0.26 ns
-     - 0.38 ns
-     - 0.65 ns
-     - 0.26 ns
+     - 0.24 ns
+     - 0.37 ns
+     - 0.64 ns
+     - 0.25 ns
    * - ``arm_resistance``
      - at most 60 Ohm
      - 27.0 Ohm
@@ -85,13 +86,13 @@ of the channel's configuration.
    * - ``timer_reset``
      - at most 2 ns
      - 0.080 ns
-     - 0.116 ns
+     - 0.117 ns
      - 0.180 ns
      - 0.087 ns
    * - ``comparator_delay``
      - at most 1.2 ns
      - 0.72 ns
-     - 0.87 ns
+     - 0.86 ns
      - 0.85 ns
      - 0.85 ns
    * - ``comparator_clamp``
@@ -102,10 +103,10 @@ of the channel's configuration.
      - 1
    * - ``wake_up``
      - at most 2 ns
-     - 1.03 ns
-     - 1.71 ns
-     - 1.89 ns
-     - 1.35 ns
+     - 0.80 ns
+     - 1.30 ns
+     - 1.51 ns
+     - 1.02 ns
    * - ``release_after_tail``
      - 1
      - 1
@@ -114,10 +115,10 @@ of the channel's configuration.
      - 1
    * - ``release_timer_margin``
      - at least 0.3 ns
-     - 0.34 ns
-     - 0.56 ns
-     - 0.64 ns
-     - 0.44 ns
+     - 0.32 ns
+     - 0.53 ns
+     - 0.60 ns
+     - 0.41 ns
    * - ``sense_resistance``
      - 255 to 345 Ohm
      - 267 Ohm
@@ -146,6 +147,7 @@ four blocks extracted and the first drawing of kq_bias's final wiring, missed
 above its final value when the comparator was released (0.20 to 1.13 ns too early in
 the bias bench rerun at the crossings with the release read from kq_comp's clamp). The
 cancel capacitors of kq_bias were then sized for the drawn wiring, as described in
-``doc/notes/channel.rst``, and the run above meets the row with 0.26 to 0.83 ns of
-margin. The release timer at ff_cold_high, 0.34 ns against 0.3 ns, has the
-least margin of the crossings.
+``doc/notes/channel.rst``, and the next run met the row with 0.26 to 0.83 ns of margin.
+The release timer at ff_cold_high has the least margin of the crossings. It was 0.34 ns
+against 0.3 ns in that run and is 0.32 ns in the run above, after the run delay was added
+to the release timer.
