@@ -58,3 +58,7 @@ anode at 0.682 V. The 0.45 V point equals the weak bench's nominal run at tt on 
 same day (``signoff sim signoff/kotan_quench.toml weak --corner tt --samples 0``, same
 excess bias, peak and delay). Every point was detected. Below about 0.45 V the delay
 rises steeply, by 0.5 ns from 0.45 V to 0.35 V.
+
+The run was repeated at commit fe77f35, after the release timer of kq_comp gained its run
+delay and kq_bias its wider boost devices, and every delay in the table came out the same
+at the two decimals given.

@@ -38,7 +38,7 @@ inside the gate and gives no Stop.
      - 0
      - 0
      - 0
-     - 36.7 ns
+     - 37.3 ns
      - 0.0990 MHz
      - 0.0986 MHz
      - 0
@@ -50,7 +50,7 @@ inside the gate and gives no Stop.
      - 1
      - 0
      - 35
-     - 36.8 ns
+     - 37.3 ns
      - 0.968 MHz
      - 0.967 MHz
      - 0
@@ -58,42 +58,45 @@ inside the gate and gives no Stop.
    * - 3 MHz
      - 50
      - 1528
-     - 1392
+     - 1391
      - 5
      - 1
-     - 136
-     - 36.9 ns
-     - 2.784 MHz
-     - 2.747 MHz
+     - 137
+     - 37.4 ns
+     - 2.782 MHz
+     - 2.742 MHz
      - 0
      - 0
    * - 10 MHz
      - 20
      - 2017
-     - 1463
-     - 17
+     - 1457
+     - 18
      - 0
-     - 554
-     - 37.1 ns
-     - 7.32 MHz
-     - 7.34 MHz
+     - 560
+     - 37.7 ns
+     - 7.29 MHz
+     - 7.30 MHz
      - 0
      - 0
    * - 30 MHz
      - 10
      - 3015
-     - 1411
-     - 61
+     - 1408
+     - 52
      - 0
-     - 1604
-     - 38.3 ns
-     - 14.11 MHz
-     - 14.00 MHz
+     - 1607
+     - 38.6 ns
+     - 14.08 MHz
+     - 13.93 MHz
      - 0
      - 0
 
-Run of ``make model-record`` on 2026-12-24, 104 s of CPU time for the five rates. The
-figures come from the model, not from transistors. The counted rate follows the
-dead-time formula within 1.4 % up to 30 MHz, no avalanche stuck and none was missed.
-The dead time grows from 36.7 ns to 38.3 ns with the rate because more arrivals fall
-into the arming window, where each one is aborted and costs a further hold-off.
+Run of ``make model-record`` on 2026-12-24 at commit fe77f35, with the parameters of
+``model/kq_channel_tt.params`` written at that commit. The figures come from the model,
+not from transistors. The counted rate follows the dead-time formula within 1.5 % up to
+30 MHz, no avalanche stuck and none was missed. The dead time grows from 37.3 ns to
+38.6 ns with the rate because more arrivals fall into the arming window, where each one
+is aborted and costs a further hold-off. The first run of the record, before the
+controller was restructured, took 104 s of CPU time for the five rates and gave dead
+times of 36.7 to 38.3 ns.
