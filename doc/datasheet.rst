@@ -244,8 +244,8 @@ avalanches, min and max are taken over both and typ is the worse one.
    * - Detect delay
      - nominal 2 mA avalanche, onset to the Stop edge
      - 1.53 ns
-     - 1.67 ns
-     - 2.12 ns
+     - 1.65 ns
+     - 2.11 ns
      - at most 3 ns (1.5 ns at tt, stretch)
    * - Detect delay, weak avalanche
      - 0.45 V anode peak, onset to hit_n falling
@@ -261,27 +261,27 @@ avalanches, min and max are taken over both and typ is the worse one.
      - every sample
    * - Quench time
      - onset until the anode is within 0.2 V of vddh
-     - 3.19 ns
-     - 3.60 ns
-     - 5.03 ns
+     - 3.16 ns
+     - 3.53 ns
+     - 4.94 ns
      - at most 7 ns
    * - Reset time
      - gate rise until the anode is below 0.1 V and ready is high
-     - 2.92 ns
-     - 3.60 ns
-     - 5.80 ns
+     - 2.65 ns
+     - 3.14 ns
+     - 4.97 ns
      - at most 6 ns
    * - Hold-off
      - first Stop pulse of the channel bench
-     - 29.3 ns
-     - 33.4 ns
-     - 37.1 ns
+     - 30.2 ns
+     - 34.5 ns
+     - 38.3 ns
      -
    * - Quench time, avalanche while arming
      - worst over the onset sweep, first arming and re-arm
      - 3.98 ns
-     - 4.40 ns
-     - 6.22 ns
+     - 4.39 ns
+     - 6.18 ns
      - at most 7 ns (own row)
    * - Late Stops, avalanche while arming
      - Stop over 3 ns after the onset
@@ -297,9 +297,9 @@ avalanches, min and max are taken over both and typ is the worse one.
      - 0 (own row)
    * - Longest hang of the Stop latch
      - same sweep, the port held low meanwhile
-     - 0.42 ns
-     - 0.67 ns
-     - 1.75 ns
+     - 0.37 ns
+     - 0.59 ns
+     - 1.53 ns
      -
    * - False Stops
      - gates of 10, 20 and 100 ns, and an empty 10 us gate
@@ -317,7 +317,7 @@ avalanches, min and max are taken over both and typ is the worse one.
      - block bench, anode ramp 0 to 0.7 V in 0.5 ns
      - 0.84 ns
      - 0.84 ns
-     - 1.02 ns
+     - 1.01 ns
      - at most 1.2 ns (own row)
    * - Comparator offset
      - no mismatch, trips of a 1 mV/ns sweep averaged
@@ -359,19 +359,16 @@ avalanches, min and max are taken over both and typ is the worse one.
      - vdd and vddh together, bias reference excluded, ff_hot
      -
      -
-     - 0.170 uA
+     - 0.181 uA
      - at most 1 uA at ff_hot
 
-Source: ``signoff run -j 6 signoff/kotan_quench.toml`` on 2026-12-24, at commit
-193c097. kq_switch, kq_rsense, kq_comp and kq_bias are simulated from their
-extracted layouts (Magic, wiring capacitance only). The shifters, timers, kq_stop and the
+Source: ``.ci/run`` on a clean clone on 2026-12-24, at commit fe77f35, whose
+``signoff run -j 8 signoff/kotan_quench.toml`` ended SIGNOFF PASS. kq_switch, kq_rsense,
+kq_comp and kq_bias are simulated from their extracted layouts (Magic, wiring capacitance only). The shifters, timers, kq_stop and the
 synthesised controller are simulated from their schematics and stdcell netlists, and the
 routes between the blocks are estimated wire loads, because the channel itself is not
 drawn. The SPAD is the bench model (320 Ohm neutral zone, 2.0 pF, 0.5 pF bump). The
-detect delay misses its 1.5 ns stretch goal at tt (see Open items). The wake-up row
-comes from later runs of the bias bench on the extracted kq_bias, with its boost devices
-and Msettled_p at 1.2 um (``signoff sim signoff/kotan_quench.toml bias --corner CORNER``
-at each corner on 2026-12-24, see ``doc/attempts/wake_up_4.rst``).
+detect delay misses its 1.5 ns stretch goal at tt (see Open items).
 
 The detect delay grows as the anode peak falls toward the threshold. At tt, onset to
 hit_n falling is 1.13 ns for a 0.90 V peak, 1.62 ns for 0.45 V and 2.11 ns for 0.35 V
@@ -413,9 +410,9 @@ written at each corner from the block benches by the model bench, and
 The model bench runs the block benches at each corner, writes their figures into the
 parameter file, runs the channel on transistors and the model on the same stimulus, and
 compares their detect delays. In the sign-off run named above the worse of the two
-avalanches differed by 0.074 ns at tt, 0.132 ns at ss_cold, 0.153 ns at ss_hot and
-0.057 ns at ff_hot, against 0.3 ns. The model's detect delays were 1.68, 2.00, 2.23 and
-1.59 ns and its hold-off 32.2, 33.3, 36.8 and 28.3 ns.
+avalanches differed by 0.067 ns at tt, 0.076 ns at ss_cold, 0.101 ns at ss_hot and
+0.054 ns at ff_hot, against 0.3 ns. The model's detect delays were 1.68, 1.95, 2.19 and
+1.59 ns and its hold-off 32.9, 33.7, 37.2 and 28.8 ns.
 
 A long record on the model (``make model-record``, 2026-12-24) ran 10 us gates in 1 ms
 frames with random arrivals at 0.1 to 30 MHz. The counted rate follows the
@@ -474,30 +471,28 @@ with the slow and fast Liberty and a 5 % derate, against the port-to-port budget
      - 0
      - 0
    * - Setup slack, slow corner (1.08 V, 125 C)
-     - -0.402 ns
-     - at least 0 (open)
+     - 0.009 ns
+     - at least 0
    * - Hold slack, slow corner
-     - 0.159 ns
+     - 0.136 ns
      - at least 0
    * - Setup slack, fast corner (1.32 V, -40 C)
-     - 0.071 ns
+     - 0.237 ns
      - at least 0
    * - Hold slack, fast corner
-     - 0.066 ns
+     - 0.058 ns
      - at least 0
 
 These figures come from the flow's routed layout in the sign-off run named above. The
-slow corner misses its budgets on the arming, re-arm, ready, quench and abort paths
-(``doc/flow.rst``). The channel's own benches simulate the Yosys netlist and meet their
-timing rows at every corner.
+setup margin at the slow corner is small, and its Liberty is at 125 C, above the 85 C of
+ss_hot (``doc/flow.rst``). The channel's own benches simulate the Yosys netlist and meet
+their timing rows at every corner.
 
 Open items
 ----------
 
-The following figures are not met.
+Every row of the specification is met. The following targets are not.
 
-- Setup slack of the controller's flow at the slow Liberty corner, -0.402 ns
-  (``doc/flow.rst``).
-- The detect delay at tt is 1.67 ns against the 1.5 ns stretch goal, which gates
+- The detect delay at tt is 1.65 ns against the 1.5 ns stretch goal, which gates
   nothing.
 - The four drawn blocks take 4264 um2 against the plan's target of 3000 um2.

@@ -39,20 +39,21 @@ back to vddh, and a current-starved hold-off timer decides when the channel re-a
 
 ## Results
 
-The figures below come from the run `signoff run -j 6 signoff/kotan_quench.toml` of
-2026-12-24 on a clean clone at commit 193c097, which ended SIGNOFF OPEN. In that run kq_switch,
-kq_rsense, kq_comp and kq_bias are simulated from their extracted layouts (Magic, with
-wiring capacitance). The shifters, timers, kq_stop and the synthesised controller are
-schematic or stdcell netlists, and the routes between blocks are estimated wire loads,
-since the channel itself is not drawn. The corners are tt (1.2 V, 3.3 V, 27 C), ss_cold
-(1.08 V, 3.0 V, -20 C), ss_hot (1.08 V, 3.0 V, 85 C) and ff_hot (1.32 V, 3.6 V, 85 C).
-Where a bench fires two avalanches, the worse one is given.
+The figures below come from `.ci/run` on a clean clone with an empty HOME at commit
+fe77f35 on 2026-12-24, whose `signoff run -j 8 signoff/kotan_quench.toml` ended
+SIGNOFF PASS. In that run kq_switch, kq_rsense, kq_comp and kq_bias are simulated from
+their extracted layouts (Magic, with wiring capacitance). The shifters, timers, kq_stop
+and the synthesised controller are schematic or stdcell netlists, and the routes between
+blocks are estimated wire loads, since the channel itself is not drawn. The corners are
+tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C), ss_hot (1.08 V, 3.0 V, 85 C)
+and ff_hot (1.32 V, 3.6 V, 85 C). Where a bench fires two avalanches, the worse one is
+given.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.67 ns | 1.89 ns | 2.12 ns | 1.62 ns |
-| Quench time | at most 7 ns | 3.60 ns | 4.43 ns | 5.03 ns | 3.28 ns |
-| Reset time | at most 6 ns | 3.60 ns | 5.22 ns | 5.80 ns | 2.92 ns |
+| Detect delay | at most 3 ns (stretch 1.5 ns at tt) | 1.65 ns | 1.89 ns | 2.11 ns | 1.60 ns |
+| Quench time | at most 7 ns | 3.53 ns | 4.35 ns | 4.94 ns | 3.23 ns |
+| Reset time | at most 6 ns | 3.14 ns | 4.30 ns | 4.97 ns | 2.65 ns |
 | Function (arm, two detections, hold-off, re-arm, sleep) | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche detected, 0.45 V anode peak | 1 | 1 | 1 | 1 | 1 |
 | Weak avalanche, 20 mismatch samples | 1 each | 20 of 20 | | | |
@@ -60,36 +61,57 @@ Where a bench fires two avalanches, the worse one is given.
 | Ready while the anode is above threshold | 0 | 0 | 0 | 0 | 0 |
 | False Stops in an empty 10 us gate | 0 | 0 | 0 | 0 | 0 |
 | Average power, 1 kHz frames, 10 us gates | at most 15 uW | 2.48 uW | | | |
-| Sleep current, both supplies | at most 1 uA | | | | 0.170 uA |
-| Model detect delay against the transistors | at most 0.3 ns | 0.074 ns | 0.132 ns | 0.153 ns | 0.057 ns |
-| First hold-off of the model | 20 to 45 ns | 32.2 ns | 33.3 ns | 36.8 ns | 28.3 ns |
-| Failed checks of the controller bench around the model (Icarus) | 0 | 0 of 789 | | | |
+| Sleep current, both supplies | at most 1 uA | | | | 0.181 uA |
+| Wake-up, en_h to awake_h | at most 2 ns | 1.17 ns | 1.51 ns | 1.85 ns | 1.02 ns |
+| Model detect delay against the transistors | at most 0.3 ns | 0.067 ns | 0.076 ns | 0.101 ns | 0.054 ns |
+| First hold-off of the model | 20 to 45 ns | 32.9 ns | 33.7 ns | 37.2 ns | 28.8 ns |
+| Failed checks of the controller bench around the model (Icarus) | 0 | 0 of 783 | | | |
 | Controller outputs unknown after reset (Icarus, RTL) | 0 | 0 | | | |
 | Controller flow: violations after routing | 0 | 0 | | | |
-| Controller flow: setup and hold slack, slow Liberty (1.08 V, 125 C) | at least 0 | -0.402 ns, 0.159 ns | | | |
-| Controller flow: setup and hold slack, fast Liberty (1.32 V, -40 C) | at least 0 | 0.071 ns, 0.066 ns | | | |
+| Controller flow: setup and hold slack, slow Liberty (1.08 V, 125 C) | at least 0 | 0.009 ns, 0.136 ns | | | |
+| Controller flow: setup and hold slack, fast Liberty (1.32 V, -40 C) | at least 0 | 0.237 ns, 0.058 ns | | | |
 | Late Stops, avalanche during arming (onset sweep) | 0 | 0 | 0 | 0 | 0 |
-| Worst quench time over the arming sweep | at most 7 ns | 4.40 ns | 5.37 ns | 6.22 ns | 3.98 ns |
+| Worst quench time over the arming sweep | at most 7 ns | 4.39 ns | 5.34 ns | 6.18 ns | 3.98 ns |
+| Detect delay after an aborted arming | at most 3 ns | 1.58 ns | 1.84 ns | 2.05 ns | 1.49 ns |
 | Stop runts, avalanche bisected against the gate's fall | 0 | 0 | 0 | 0 | 0 |
-| Longest hang of the Stop latch in that sweep | | 0.67 ns | 1.75 ns | 1.26 ns | 0.42 ns |
-| First hold-off in the channel | | 33.4 ns | 34.1 ns | 37.1 ns | 29.3 ns |
+| Longest hang of the Stop latch in that sweep | | 0.59 ns | 1.53 ns | 1.28 ns | 0.37 ns |
+| First hold-off in the channel | | 34.5 ns | 35.2 ns | 38.3 ns | 30.2 ns |
 
 The model rows come from the real-number model fed with the block benches at each
 corner, the controller rows from Icarus and from the flow's routed layout, and the rest
-from transistors. The detect delay at tt misses the 1.5 ns stretch goal by 169 ps on the
-extracted core (1.56 ns on the schematics before the repairs, 1.50 ns on the bare
-schematics after them). The wake-up of the tail missed its 2 ns row in that run, with
-awake_h 2.38 ns after en_h at ss_hot. After the controller was restructured, the boost
-devices and Msettled_p of kq_bias were widened to 1.2 um. The bias bench on the extracted
-kq_bias then gives 1.17, 1.51, 1.85 and 1.02 ns at tt, ss_cold, ss_hot and ff_hot, and the
-channel bench gives a reset time of 4.97 ns at ss_hot (`doc/attempts/wake_up_4.rst`, which
-follows the three earlier attempts). No row stands in `signoff/pending`. The datasheet is
-`doc/datasheet.rst`. The crossing corners are
-recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, and the
-controller's OpenROAD flow, which meets its five rows, in `doc/flow.rst`. The controller
-was restructured after the run above, and `doc/flow.rst` gives the channel's detect and
-reset times with the new netlist at ss_hot and tt. The channel bench at tt is plotted in `doc/channel_tt.png`, which
-`scripts/plot_channel.py` writes from the waveforms of `make sim BENCH=channel CORNER=tt`.
+from transistors. Every row of the specification is met, and `signoff/pending` is empty.
+The detect delay at tt misses the 1.5 ns stretch goal by 149 ps on the extracted core,
+which gates nothing. The datasheet is `doc/datasheet.rst`. The crossing corners are
+recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, the controller's
+OpenROAD flow in `doc/flow.rst`, and the planted faults below. The channel bench at tt is
+plotted in `doc/channel_tt.png`, which `scripts/plot_channel.py` writes from the
+waveforms of `make sim BENCH=channel CORNER=tt`.
+
+Three changes after the previous full run closed its open rows. The controller was
+written as small gate modules, which met the flow's setup at the slow corner and cut the
+reset time at ss_hot from 5.80 to 4.97 ns (`doc/flow.rst`). With that margin the boost
+devices of kq_bias were widened to 1.2 um, which met the wake-up row
+(`doc/attempts/wake_up_4.rst`). The new controller latched a spurious late pulse of
+kq_comp's release timer at a re-arm after an aborted arming, so the timer's run term now
+waits for the assist to clamp (`doc/notes/kq_comp.rst`).
+
+### Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project, with the row
+that must fail under it.
+
+| Fault | Change | Row that must fail |
+|---|---|---|
+| stop_filter_buffer | a plain inverter in place of kq_stop's metastability filter | no_stop_runts |
+| abort_polarity | the controller aborts on hit_n high instead of low | logic_bench |
+| holdoff_cap_doubled | the hold-off ramp capacitor twice as wide | model_holdoff |
+
+All three were caught in the run above. Without the filter, the gate_edge bench gave three
+Stop runts at ff_hot and none at the other corners. The reversed abort gave 12 failed
+checks of 783. The doubled capacitor gave a model hold-off of 57.5, 58.0 and 50.5 ns at
+tt, ss_cold and ff_hot against 45 ns. At ss_hot its timer also clears too slowly, so the
+channel bench's second avalanche falls inside the hold-off, and the model's hold-off has
+no value, which fails the row as well.
 
 ## Blocks
 
