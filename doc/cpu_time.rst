@@ -66,12 +66,20 @@ spans between the first and the last waveform file of one corner in the CI run o
 was timed with ``/usr/bin/time ngspice`` on its deck from that run. The other figures
 above come from the schematic netlists on 2026-12-23.
 
-The whole ``.ci/run`` on a clean clone with an empty HOME, which builds the netlists and
-the four drawn blocks, runs the rules script and the unit tests, and runs ``signoff run
--j 8`` on the channel and on the four block configurations, took 3 hours 28 minutes of
-CPU and 34 minutes 37 seconds of wall time on eight cores on 2026-12-24. The sweeps set
-the wall time: the channel's benches took 21 minutes, the arming sweep at ss_hot alone
-about 12 of them, and the planted fault reruns gate_edge at the four corners for another
-12 minutes. That is above the 30 minutes that CI aims at. The channel's 10 us
-benches stay short because the controller and the timers are idle for most of the gate,
-so ngspice takes steps of TMAX there.
+The model bench was also read from its own line in the CI run at commit fe77f35, which
+gives the CPU time of ngspice and Icarus: 226, 226, 209 and 223 s at tt, ss_cold, ss_hot
+and ff_hot.
+
+The whole ``.ci/run`` on a clean clone with an empty HOME at commit fe77f35 on
+2026-12-24 builds the netlists and the four drawn blocks, runs the rules script and the
+unit tests, and runs ``signoff run -j 8`` on the channel and on the four block
+configurations. It took 12444 s of user and 88 s of system CPU time (3 hours 29 minutes)
+and 45 minutes 27 seconds of wall time on eight cores, measured with ``/usr/bin/time
+-v``. The crossing corners on two jobs and the supply, detect-curve and long model
+records ran on the same machine for about 25 minutes of that time, so the wall time is
+longer than on an idle machine. The channel's rows took 1290 s of wall time, in which the arming sweep at ss_hot
+is the longest single run. The planted faults took another 1324 s: the Stop filter fault
+reruns gate_edge at the four corners, the hold-off fault reruns the model bench at the
+four corners, and the abort fault reruns the logic bench. That is above the 30 minutes
+that CI aims at. The channel's 10 us benches stay short because the controller and the
+timers are idle for most of the gate, so ngspice takes steps of TMAX there.
