@@ -83,9 +83,9 @@ from transistors. Every row of the specification is met, and `signoff/pending` i
 The detect delay at tt misses the 1.5 ns stretch goal by 149 ps on the extracted core,
 which gates nothing. The datasheet is `doc/datasheet.rst`. The crossing corners are
 recorded in `doc/crossings.rst`, the drawn blocks in `doc/layout.rst`, the controller's
-OpenROAD flow in `doc/flow.rst`, and the planted faults below. The channel bench at tt is
-plotted in `doc/channel_tt.png`, which `scripts/plot_channel.py` writes from the
-waveforms of `make sim BENCH=channel CORNER=tt`.
+OpenROAD flow in `doc/flow.rst`, and the planted faults below. The channel bench at tt of
+the run above is plotted in `doc/channel_tt.png` by `scripts/plot_channel.py`, which
+also plots the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 Three changes after the previous full run closed its open rows. The controller was
 written as small gate modules, which met the flow's setup at the slow corner and cut the
