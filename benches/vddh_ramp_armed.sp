@@ -13,7 +13,8 @@ vgate_source gate_source 0 pwl(0 0 20n 0 20.1n {vdd} 2.7u {vdd} 2.7001u 0)
 * bench diode's latch (timestep too small at ss_hot)
 vtrigger trigger 0 pulse(0 1 200n 50p 50p 500p 25n 120)
 
-.tran 1n 6u 0 1n
+* steps of at most 0.5 ns, since with 1 ns the run at tt stopped at 0.88 us with a timestep too small
+.tran 1n 6u 0 0.5n
 .control
 set num_threads=1
 set wr_singlescale

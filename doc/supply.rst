@@ -5,8 +5,8 @@ The SPAD's cathode is biased 1.34 V (the excess bias) above breakdown. The chann
 keeps the diode below breakdown only by holding the anode above the excess bias, through
 the quench PMOS at vddh while the gate is low. Once vddh is below about 1.3 V, the anode
 can't be held there, and a dark count latches an avalanche of about 1.7 mA that flows
-until vddh comes back above 1.31 V. With the gate open, the channel no longer re-arms
-reliably once vddh is below its range.
+until vddh comes back above 1.31 V. With the gate open, the channel stops detecting
+counts reliably once vddh is below about 1.8 V.
 
 The supplies are therefore sequenced as follows:
 
@@ -47,12 +47,12 @@ read from 5.7 to 6 us.
    * - Stops while vddh falls
      - 0
      - 0
-     - 12
-     - 3
+     - 19
+     - 15
    * - vddh at the last Stop
      -
      -
-     - 1.85 V
+     - 1.81 V
      - 1.83 V
    * - Avalanche latched
      - yes
@@ -62,12 +62,12 @@ read from 5.7 to 6 us.
    * - vddh at its start
      - 1.28 V
      - 1.31 V
-     - 1.49 V
+     - 1.28 V
      - 1.31 V
    * - Anode at its start
      - 1.28 V
      - 1.31 V
-     - 0.00 V
+     - 1.28 V
      - 1.31 V
    * - Diode current, vddh at 0 V
      - 1.70 mA
@@ -82,7 +82,7 @@ read from 5.7 to 6 us.
    * - Peak diode current
      - 1.72 mA
      - 1.69 mA
-     - 1.89 mA
+     - 1.72 mA
      - 1.69 mA
    * - vddh at which it stops
      - 1.31 V
@@ -92,12 +92,12 @@ read from 5.7 to 6 us.
    * - Time it flows
      - 2.57 us
      - 2.75 us
-     - 2.70 us
+     - 2.57 us
      - 2.75 us
    * - Charge through the diode
      - 3.10 nC
      - 3.13 nC
-     - 3.30 nC
+     - 3.10 nC
      - 3.13 nC
    * - Stops after vddh starts to rise
      - 0
@@ -123,8 +123,9 @@ read from 5.7 to 6 us.
 Results
 -------
 
-Run of ``make vddh-ramp`` on 2026-12-24, 561 s of CPU time (user and system, measured
-with ``/usr/bin/time``) for the four runs. kq_switch, kq_rsense, kq_comp and kq_bias are
+Run of ``make vddh-ramp`` on 2026-12-24 at commit fe77f35 with the gate-open deck's
+steps limited to 0.5 ns, 966 s of CPU time (user and system, measured with
+``/usr/bin/time``) for the four runs. kq_switch, kq_rsense, kq_comp and kq_bias are
 simulated from their extracted layouts, the shifters, timers, kq_stop and the controller
 from their schematic and stdcell netlists.
 
@@ -138,18 +139,22 @@ the quench PMOS lifts the anode with vddh, and the avalanche ends by itself at v
 on.
 
 With the gate open, every dark count was detected and quenched while vddh was in its
-range. Below it, most re-arms were aborted by the release timer (late about 2 ns after
-arm) although no count had arrived, from vddh = 2.58 V on at tt and from 2.94 V on at
-ss_hot. Whether the low vddh or its slope of 1.5 to 1.65 V/us causes this was not
-separated. The counts that met an armed channel were still quenched down to vddh = 1.65
-V (tt) and 1.72 V (ss_hot), some with Stop (the last at 1.85 V and 1.83 V) and some
-aborted without Stop, after at most 12 ns (tt) and 18 ns (ss_hot) of avalanche. The next
-count that met an armed channel, at vddh = 1.49 V (tt) and 1.54 V (ss_hot), was not
-reported by the comparator. It flowed through the arm NMOS at up to 1.89 mA (tt) and
-1.73 mA (ss_hot) with the anode near 0.75 V, until the watch timer ended the arming after
-105 ns (tt) and 142 ns (ss_hot). The quench PMOS then took the anode to vddh, which had
-fallen to the latching limit of about 1.32 V by then. At tt the avalanche went on through
-the quench PMOS as in the gate-low case. At ss_hot it stopped for 7.5 ns, and the next
-count latched it again at vddh = 1.31 V, which is the start given in the table. The gate
-closed at 2.7 us while vddh was at 0 V, and after the ramp the channel was in the same
-clean sleep as with the gate low.
+range. Below it, the channel still re-armed and reached ready after each hold-off down to
+vddh = 1.83 V at tt and 1.87 V at ss_hot, and the counts that met a ready channel gave
+Stop, the last at 1.81 V (tt) and 1.83 V (ss_hot). An arming that met a count was
+aborted without Stop (at 1.96 V at ss_hot), and further down every arming that met a count
+was (at 1.74 and 1.61 V at tt, at 1.74 V at ss_hot). At ss_hot
+the count at vddh = 1.54 V was not reported by the comparator. It flowed through the arm
+NMOS with the anode near 0.77 V until the watch timer ended the arming 157 ns later, and
+the next count latched at 1.31 V through the quench PMOS. At tt the avalanche latched at
+1.28 V with the anode at vddh, as in the gate-low case. The gate closed at 2.7 us while
+vddh was at 0 V, and after the ramp the channel was in the same clean sleep as with the
+gate low.
+
+An earlier run of the gate-open deck, before the release timer of kq_comp gained its run
+delay (``doc/notes/kq_comp.rst``), aborted most re-arms without a count from vddh =
+2.58 V on at tt and 2.94 V on at ss_hot, and gave 12 and 3 Stops while vddh fell. The
+release timer's race at a re-arm is the likely cause, since those aborts came with no
+count and the fix removed them, but the controller and kq_bias changed between the two
+runs as well. At commit fe77f35 the gate-open deck with steps of 1 ns stopped at 0.88 us at
+tt with a timestep too small, so its steps are now limited to 0.5 ns.
