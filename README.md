@@ -98,15 +98,17 @@ waits for the assist to clamp (`doc/notes/kq_comp.rst`).
 ### Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project, with the row
-that must fail under it.
+or check that must fail under it. The first three belong to the channel's configuration,
+the last to kq_rsense's.
 
-| Fault | Change | Row that must fail |
+| Fault | Change | Row or check that must fail |
 |---|---|---|
 | stop_filter_buffer | a plain inverter in place of kq_stop's metastability filter | no_stop_runts |
 | abort_polarity | the controller aborts on hit_n high instead of low | logic_bench |
 | holdoff_cap_doubled | the hold-off ramp capacitor twice as wide | model_holdoff |
+| rsense_dummy_open | one dummy strip of kq_rsense left off the substrate ring | LVS of kq_rsense |
 
-All three were caught in the run above. Without the filter, the gate_edge bench gave three
+All four were caught in the run above. Without the filter, the gate_edge bench gave three
 Stop runts at ff_hot and none at the other corners. The reversed abort gave 12 failed
 checks of 783. The doubled capacitor gave a model hold-off of 57.5, 58.0 and 50.5 ns at
 tt, ss_cold and ff_hot against 45 ns. At ss_hot its timer also clears too slowly, so the
