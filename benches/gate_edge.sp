@@ -28,7 +28,9 @@ let stopped = 0
 let lead_ps = 0
 let lead_as = 0
 
-* the bracket first, then bisection until the step is under 1 fs;
+* the bracket first, then bisection until the step is under 1 as (34 runs): a hang grows
+* by one loop time constant for each factor e closer to the boundary, and at 1 fs a plain
+* inverter in place of the filter still left the port clean at tt;
 * $& passes six digits, so the lead before the fall goes in whole ps and attoseconds
 while const.run < 40
   if const.run eq 0
@@ -37,7 +39,7 @@ while const.run < 40
     if const.run eq 1
       let const.at = const.without_stop
     else
-      if const.without_stop - const.with_stop < 1e-15
+      if const.without_stop - const.with_stop < 1e-18
         break
       end
       let const.at = (const.with_stop + const.without_stop) / 2

@@ -179,10 +179,11 @@ design now does about each.
        hanging for up to 1.75 ns (ss_cold), and the planted fault caught
    * - 14
      - A fixed onset scan can't find a runt once the loop resolves every pulse width,
-       because the window for a visible hang shrinks to femtoseconds.
+       because the window for a visible hang shrinks to femtoseconds and below.
      - a bench that can't fail
      - ``gate_edge`` bisects the onset from 2.5 ns before the gate's fall to the boundary
-       between Stop and no Stop until the step is under 1 fs, and judges every run. The
+       between Stop and no Stop until the step is under 1 as (34 runs), and judges every run.
+       At 1 fs the planted fault escaped at three corners on the extracted core. The
        onset is passed as whole picoseconds and attoseconds before the fall, since
        ``$&`` passes only six digits.
      - ``gate_edge`` prints hang_ns, the longest time the latch sat between 10 % and

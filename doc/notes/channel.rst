@@ -138,6 +138,21 @@ gate's fall as whole picoseconds and attoseconds, the bisection reaches 1 fs, th
 hangs for up to 0.59 ns at tt and 1.76 ns at ss_cold (schematic), and the planted fault
 gives a runt at tt while the filter gives none.
 
+Stop-filter fault escaping on the extracted core
+------------------------------------------------
+
+With kq_comp, kq_bias, kq_switch and kq_rsense extracted, the bisection to 1 fs no longer
+caught the planted fault ``stop_filter_buffer`` at tt, ss_cold or ss_hot: in the CI run at
+commit 80109af on 2026-12-24 it gave three runts at ff_hot and none elsewhere. Near the
+boundary the loop sits at its balance point (latch about 0.86 V, latch_b about 0.59 V at
+tt) only for a moment, and at 1 fs from the boundary the plain inverter's output rose to
+0.03 V, too little to count. Each factor e closer to the boundary holds the loop there one
+time constant longer, so the deck now bisects until the step is under 1 as, 34 runs
+instead of 24. The decks of that CI run at tt, rerun on 2026-12-24 with the finer
+bisection (extracted core): with the filter 0 runts in 34 runs and the latch hanging for
+up to 0.88 ns, the port never above 4 mV; with the planted fault 10 runts of 0.26 to
+0.82 V. The other corners were not rerun alone; the clean-clone CI run judges them.
+
 Tail settling against the comparator's release
 ----------------------------------------------
 
