@@ -144,7 +144,7 @@ Stop-filter fault escaping on the extracted core
 With kq_comp, kq_bias, kq_switch and kq_rsense extracted, the bisection to 1 fs no longer
 caught the planted fault ``stop_filter_buffer`` at tt, ss_cold or ss_hot: in the CI run at
 commit 80109af on 2026-12-24 it gave three runts at ff_hot and none elsewhere. Near the
-boundary the loop sits at its balance point (latch about 0.86 V, latch_b about 0.59 V at
+boundary the loop sits at its balance point (latch and latch_b both near 0.6 V at
 tt) only for a moment, and at 1 fs from the boundary the plain inverter's output rose to
 0.03 V, too little to count. Each factor e closer to the boundary holds the loop there one
 time constant longer, so the deck now bisects until the step is under 1 as, 34 runs
