@@ -23,8 +23,8 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 20 to 30 runs to the re-arm after hold-off
      - about 10 min (12 min at ss_hot)
    * - gate_edge
-     - 24 runs of 53 ns, bisected
-     - about 10 min
+     - 34 runs of 53 ns, bisected to 1 as
+     - about 15 min
    * - empty_gate
      - 10.1 us, TMAX 1 ns
      - 33 s
@@ -61,25 +61,26 @@ kq_rsense, kq_comp and kq_bias extracted. Of its 208 s, 203 s are ngspice and Ic
 took 186 s at ss_hot, where the channel deck ran for about 80 s of wall time.
 
 The arming and gate_edge sweeps were not timed with ``/usr/bin/time``. Their times are the
-spans between the first and the last waveform file of one corner in the CI run of
-2026-12-24, each a single-threaded ngspice run on the extracted core, and the power bench
-was timed with ``/usr/bin/time ngspice`` on its deck from that run. The other figures
+spans from the deck to the figures of one corner in the CI run at commit e331eb7 (arming
+717 to 815 s, gate_edge 852 to 936 s over the four corners), each a single-threaded ngspice
+run on the extracted core, and the power bench was timed with ``/usr/bin/time ngspice``
+on its deck from the CI run at commit fe77f35. The other figures
 above come from the schematic netlists on 2026-12-23.
 
 The model bench was also read from its own line in the CI run at commit fe77f35, which
 gives the CPU time of ngspice and Icarus: 226, 226, 209 and 223 s at tt, ss_cold, ss_hot
 and ff_hot.
 
-The whole ``.ci/run`` on a clean clone with an empty HOME at commit fe77f35 on
+The whole ``.ci/run`` on a clean clone with an empty HOME at commit e331eb7 on
 2026-12-24 builds the netlists and the four drawn blocks, runs the rules script and the
 unit tests, and runs ``signoff run -j 8`` on the channel and on the four block
-configurations. It took 12444 s of user and 88 s of system CPU time (3 hours 29 minutes)
-and 45 minutes 27 seconds of wall time on eight cores, measured with ``/usr/bin/time
--v``. The crossing corners on two jobs and the supply, detect-curve and long model
-records ran on the same machine for about 25 minutes of that time, so the wall time is
-longer than on an idle machine. The channel's rows took 1290 s of wall time, in which the arming sweep at ss_hot
-is the longest single run. The planted faults took another 1324 s: the Stop filter fault
-reruns gate_edge at the four corners, the hold-off fault reruns the model bench at the
-four corners, and the abort fault reruns the logic bench. That is above the 30 minutes
-that CI aims at. The channel's 10 us benches stay short because the controller and the
-timers are idle for most of the gate, so ngspice takes steps of TMAX there.
+configurations. It took 14743 s of user and 107 s of system CPU time (4 hours 8 minutes)
+and 56 minutes 40 seconds of wall time on eight cores, measured with ``/usr/bin/time
+-v``, with no other job of the project running. The channel's rows took 1401 s of wall
+time, in which the gate_edge sweeps, now 34 runs a corner, are the longest single runs.
+The planted faults took another 1888 s: the Stop filter fault reruns gate_edge at the
+four corners, the hold-off fault reruns the model bench at the four corners, and the
+abort fault reruns the logic bench. That is above the 30 minutes that CI aims at. The
+earlier run at commit fe77f35, with 24 gate_edge runs a corner and other jobs on the
+machine, took 12532 s of CPU time and 45 minutes 27 seconds of wall time.
+The channel's 10 us benches stay short because the controller and the timers are idle for most of the gate, so ngspice takes steps of TMAX there.

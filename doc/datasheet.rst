@@ -297,9 +297,9 @@ avalanches, min and max are taken over both and typ is the worse one.
      - 0 (own row)
    * - Longest hang of the Stop latch
      - same sweep, the port held low meanwhile
-     - 0.37 ns
-     - 0.59 ns
-     - 1.53 ns
+     - 0.50 ns
+     - 0.88 ns
+     - 2.94 ns
      -
    * - False Stops
      - gates of 10, 20 and 100 ns, and an empty 10 us gate
@@ -362,7 +362,7 @@ avalanches, min and max are taken over both and typ is the worse one.
      - 0.181 uA
      - at most 1 uA at ff_hot
 
-Source: ``.ci/run`` on a clean clone on 2026-12-24, at commit fe77f35, whose
+Source: ``.ci/run`` on a clean clone on 2026-12-24, at commit e331eb7, whose
 ``signoff run -j 8 signoff/kotan_quench.toml`` ended SIGNOFF PASS. kq_switch, kq_rsense,
 kq_comp and kq_bias are simulated from their extracted layouts (Magic, wiring capacitance only). The shifters, timers, kq_stop and the
 synthesised controller are simulated from their schematics and stdcell netlists, and the

@@ -175,8 +175,9 @@ design now does about each.
        ahead of the port driver, so a hanging loop leaves the port low.
      - ``gate_edge``, row ``no_stop_runts`` at every corner; the planted fault
        ``stop_filter_buffer`` puts a plain inverter in place of the filter. In the CI run
-       of 2026-12-24 on the extracted core: no runt in 24 runs a corner, the latch
-       hanging for up to 1.75 ns (ss_cold), and the planted fault caught
+       at e331eb7 on the extracted core: no runt in 34 runs a corner, the latch
+       hanging for up to 2.94 ns (ss_cold), and the planted fault caught at all four
+       corners (10, 2, 9 and 13 runts at tt, ss_cold, ss_hot and ff_hot)
    * - 14
      - A fixed onset scan can't find a runt once the loop resolves every pulse width,
        because the window for a visible hang shrinks to femtoseconds and below.

@@ -151,7 +151,9 @@ time constant longer, so the deck now bisects until the step is under 1 as, 34 r
 instead of 24. The decks of that CI run at tt, rerun on 2026-12-24 with the finer
 bisection (extracted core): with the filter 0 runts in 34 runs and the latch hanging for
 up to 0.88 ns, the port never above 4 mV; with the planted fault 10 runts of 0.26 to
-0.82 V. The other corners were not rerun alone; the clean-clone CI run judges them.
+0.82 V. The clean-clone CI run at commit e331eb7 then gave, with the filter, 0 runts at
+every corner and hangs of up to 2.94 ns (ss_cold), and with the planted fault 10, 2, 9
+and 13 runts at tt, ss_cold, ss_hot and ff_hot.
 
 Tail settling against the comparator's release
 ----------------------------------------------

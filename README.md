@@ -40,10 +40,12 @@ back to vddh, and a current-starved hold-off timer decides when the channel re-a
 ## Results
 
 The figures below come from `.ci/run` on a clean clone with an empty HOME at commit
-fe77f35 on 2026-12-24, whose `signoff run -j 8 signoff/kotan_quench.toml` ended
-SIGNOFF PASS. In that run kq_switch, kq_rsense, kq_comp and kq_bias are simulated from
-their extracted layouts (Magic, with wiring capacitance). The shifters, timers, kq_stop
-and the synthesised controller are schematic or stdcell netlists, and the routes between
+e331eb7 on 2026-12-24, whose `signoff run -j 8 signoff/kotan_quench.toml` ended
+SIGNOFF PASS. Its row figures equal those of the earlier run at fe77f35, which had the
+same circuits; only the gate_edge bench changed, to bisect its onset to 1 as. In that
+run kq_switch, kq_rsense, kq_comp and kq_bias are simulated from their extracted layouts
+(Magic, with wiring capacitance). The shifters, timers, kq_stop and the synthesised
+controller are schematic or stdcell netlists, and the routes between
 blocks are estimated wire loads, since the channel itself is not drawn. The corners are
 tt (1.2 V, 3.3 V, 27 C), ss_cold (1.08 V, 3.0 V, -20 C), ss_hot (1.08 V, 3.0 V, 85 C)
 and ff_hot (1.32 V, 3.6 V, 85 C). Where a bench fires two avalanches, the worse one is
@@ -74,7 +76,7 @@ given.
 | Worst quench time over the arming sweep | at most 7 ns | 4.39 ns | 5.34 ns | 6.18 ns | 3.98 ns |
 | Detect delay after an aborted arming | at most 3 ns | 1.58 ns | 1.84 ns | 2.05 ns | 1.49 ns |
 | Stop runts, avalanche bisected against the gate's fall | 0 | 0 | 0 | 0 | 0 |
-| Longest hang of the Stop latch in that sweep | | 0.59 ns | 1.53 ns | 1.28 ns | 0.37 ns |
+| Longest hang of the Stop latch in that sweep | | 0.88 ns | 2.94 ns | 1.80 ns | 0.50 ns |
 | First hold-off in the channel | | 34.5 ns | 35.2 ns | 38.3 ns | 30.2 ns |
 
 The model rows come from the real-number model fed with the block benches at each
@@ -87,8 +89,8 @@ OpenROAD flow in `doc/flow.rst`, and the planted faults below. The channel bench
 the run above is plotted in `doc/channel_tt.png` by `scripts/plot_channel.py`, which
 also plots the waveforms of `make sim BENCH=channel CORNER=tt`.
 
-Three changes after the previous full run closed its open rows. The controller was
-written as small gate modules, which met the flow's setup at the slow corner and cut the
+Three changes before the run at fe77f35 closed the rows that the full run before it had
+left open. The controller was written as small gate modules, which met the flow's setup at the slow corner and cut the
 reset time at ss_hot from 5.80 to 4.97 ns (`doc/flow.rst`). With that margin the boost
 devices of kq_bias were widened to 1.2 um, which met the wake-up row
 (`doc/attempts/wake_up_4.rst`). The new controller latched a spurious late pulse of
@@ -108,9 +110,10 @@ the last to kq_rsense's.
 | holdoff_cap_doubled | the hold-off ramp capacitor twice as wide | model_holdoff |
 | rsense_dummy_open | one dummy strip of kq_rsense left off the substrate ring | LVS of kq_rsense |
 
-All four were caught in the run above. Without the filter, the gate_edge bench gave three
-Stop runts at ff_hot and none at the other corners. The reversed abort gave 12 failed
-checks of 783. The doubled capacitor gave a model hold-off of 57.5, 58.0 and 50.5 ns at
+All four were caught in the run above. Without the filter, the gate_edge bench gave 10, 2,
+9 and 13 Stop runts at tt, ss_cold, ss_hot and ff_hot. At fe77f35, when it bisected only
+to 1 fs, it gave three at ff_hot and none elsewhere (`doc/notes/channel.rst`). The
+reversed abort gave 12 failed checks of 783. The doubled capacitor gave a model hold-off of 57.5, 58.0 and 50.5 ns at
 tt, ss_cold and ff_hot against 45 ns. At ss_hot its timer also clears too slowly, so the
 channel bench's second avalanche falls inside the hold-off, and the model's hold-off has
 no value, which fails the row as well.
