@@ -24,7 +24,6 @@ Hang at the boundary
 
 At the boundary between Stop and no Stop the loop sits between 10 % and 90 % of vdd for
 up to 0.88, 2.94, 1.80 and 0.50 ns at tt, ss_cold, ss_hot and ff_hot, while the port
-stays low (gate_edge in the clean-clone CI run at commit e331eb7, extracted core, onset
-bisected to 1 as). With a plain inverter in
-place of the filter (the planted fault stop_filter_buffer) the same hang reaches the
-port.
+stays below 6 mV in every run without Stop (gate_edge in the clean-clone CI run at commit
+e331eb7, extracted core, onset bisected to 1 as). With a plain inverter in place of the
+filter (the planted fault stop_filter_buffer) the same hang reaches the port.
