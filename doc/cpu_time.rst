@@ -21,7 +21,7 @@ nominal sample and the 20 mismatch samples of its row in parallel.
      - 54 s
    * - arming
      - 20 to 30 runs to the re-arm after hold-off
-     - about 10 min (12 min at ss_hot)
+     - about 12 min (13.6 min at ss_hot)
    * - gate_edge
      - 34 runs of 53 ns, bisected to 1 as
      - about 15 min
@@ -82,5 +82,6 @@ The planted faults took another 1888 s: the Stop filter fault reruns gate_edge a
 four corners, the hold-off fault reruns the model bench at the four corners, and the
 abort fault reruns the logic bench. That is above the 30 minutes that CI aims at. The
 earlier run at commit fe77f35, with 24 gate_edge runs a corner and other jobs on the
-machine, took 12532 s of CPU time and 45 minutes 27 seconds of wall time.
-The channel's 10 us benches stay short because the controller and the timers are idle for most of the gate, so ngspice takes steps of TMAX there.
+machine, took 12532 s of CPU time and 45 minutes 27 seconds of wall time. The channel's
+10 us benches stay short because the controller and the timers are idle for most of the
+gate, so ngspice takes steps of TMAX there.
