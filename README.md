@@ -90,8 +90,8 @@ the run above is plotted in `doc/channel_tt.png` by `scripts/plot_channel.py`, w
 also plots the waveforms of `make sim BENCH=channel CORNER=tt`.
 
 Three changes before the run at fe77f35 closed the rows that the full run before it had
-left open. The controller was written as small gate modules, which met the flow's setup at the slow corner and cut the
-reset time at ss_hot from 5.80 to 4.97 ns (`doc/flow.rst`). With that margin the boost
+left open. The controller was written as small gate modules, which met the flow's setup
+at the slow corner and cut the reset time at ss_hot from 5.80 to 4.97 ns (`doc/flow.rst`). With that margin the boost
 devices of kq_bias were widened to 1.2 um, which met the wake-up row
 (`doc/attempts/wake_up_4.rst`). The new controller latched a spurious late pulse of
 kq_comp's release timer at a re-arm after an aborted arming, so the timer's run term now
@@ -113,7 +113,8 @@ the last to kq_rsense's.
 All four were caught in the run above. Without the filter, the gate_edge bench gave 10, 2,
 9 and 13 Stop runts at tt, ss_cold, ss_hot and ff_hot. At fe77f35, when it bisected only
 to 1 fs, it gave three at ff_hot and none elsewhere (`doc/notes/channel.rst`). The
-reversed abort gave 12 failed checks of 783. The doubled capacitor gave a model hold-off of 57.5, 58.0 and 50.5 ns at
+reversed abort gave 12 failed checks of 783. The doubled capacitor gave a model hold-off
+of 57.5, 58.0 and 50.5 ns at
 tt, ss_cold and ff_hot against 45 ns. At ss_hot its timer also clears too slowly, so the
 channel bench's second avalanche falls inside the hold-off, and the model's hold-off has
 no value, which fails the row as well.
