@@ -386,12 +386,12 @@ The channel keeps the diode below breakdown only while the quench PMOS can hold 
 anode above the excess bias, so the cathode bias is applied only while vddh is within
 its range and is removed before vddh leaves it, at power-down and at any drop of vddh.
 The gate is held low while vddh is outside its range. Below about 1.3 V of vddh a dark
-count latches an avalanche of about 1.7 mA, which flows until vddh comes back above
-1.31 V. With the gate open the channel still detects counts down to a vddh of about
-1.8 V (the last Stop at 1.81 V at tt and 1.83 V at ss_hot), and below that a count can be
-missed. No reset is needed after such an event. The runs behind these figures
-are recorded in ``doc/supply.rst`` (``make vddh-ramp`` at commit fe77f35, transistors
-with the core extracted).
+count latches an avalanche whose current grows as vddh falls, to about 1.7 mA with vddh
+at 0 V, and which flows until vddh comes back above 1.31 V. With the gate open the
+channel still detects counts down to a vddh of about 1.8 V (the last Stop at 1.81 V at
+tt and 1.83 V at ss_hot), and below that a count can be missed. No reset is needed
+after such an event. The runs behind these figures are recorded in ``doc/supply.rst``
+(``make vddh-ramp`` at commit fe77f35, transistors with the core extracted).
 
 Real-number model
 -----------------

@@ -4,9 +4,10 @@ Supply sequencing
 The SPAD's cathode is biased 1.34 V (the excess bias) above breakdown. The channel
 keeps the diode below breakdown only by holding the anode above the excess bias, through
 the quench PMOS at vddh while the gate is low. Once vddh is below about 1.3 V, the anode
-can't be held there, and a dark count latches an avalanche of about 1.7 mA that flows
-until vddh comes back above 1.31 V. With the gate open, the channel stops detecting
-counts reliably once vddh is below about 1.8 V.
+can't be held there, and a dark count latches an avalanche whose current grows as vddh
+falls, to about 1.7 mA with vddh at 0 V, and which flows until vddh comes back above
+1.31 V. With the gate open, the channel stops detecting counts reliably once vddh is
+below about 1.8 V.
 
 The supplies are therefore sequenced as follows:
 

@@ -198,6 +198,7 @@ line is the verdict, and only SIGNOFF PASS is signed off. While rows stand in
 
 The SPAD's cathode bias may be applied only while vddh is within its range, and must be
 removed before vddh, because with vddh below about 1.3 V the diode stays above breakdown
-with no quench. A dark count then latches about 1.7 mA until vddh is back above 1.31 V.
+with no quench. A dark count then latches an avalanche whose current grows as vddh falls,
+to about 1.7 mA with vddh at 0 V, and which flows until vddh is back above 1.31 V.
 The gate must be low while vddh is out of range. Below a vddh of about 1.8 V the channel
 no longer detects every count (`doc/supply.rst`).
