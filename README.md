@@ -201,4 +201,5 @@ removed before vddh, because with vddh below about 1.3 V the diode stays above b
 with no quench. A dark count then latches an avalanche whose current grows as vddh falls,
 to about 1.7 mA with vddh at 0 V, and which flows until vddh is back above 1.31 V.
 The gate must be low while vddh is out of range. Below a vddh of about 1.8 V the channel
-no longer detects every count (`doc/supply.rst`).
+no longer detects every count. These figures come from `make vddh-ramp` at commit
+fe77f35, with kq_switch, kq_rsense, kq_comp and kq_bias extracted (`doc/supply.rst`).
